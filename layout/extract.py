@@ -237,9 +237,13 @@ def post(kpex_netlist, cell, wanted_ports, names, ground, origin):
         raise Failure(f"{kpex_netlist}: kpex kept no net {', '.join(absent)}, which the layout labels")
     net = rename(kpex_ports, devices, capacitors, names, ground)
 
+    # kpex's ports include labelled inner nets, so the schematic's ports are picked from them in the schematic's order.
+    found = {net[port] for port in kpex_ports}
+    ports = [port for port in wanted_ports if port in found]
+
     lines = [f"* {cell}, extracted with klayout-pex (2.5D engine) from {Path(origin).name}",
              f"* The substrate ({SUBSTRATE}) is joined to {ground}, which the ptap1 cells tie it to.",
-             f".subckt {cell} {' '.join(wanted_ports)}"]
+             f".subckt {cell} {' '.join(ports)}"]
     kept = sorted((model, [net[node] for node in nodes], parameters) for _, nodes, model, parameters in devices
                   if model not in ("ptap1", "ntap1"))
     kept = merge_fingers(kept, kpex_netlist)
@@ -253,7 +257,7 @@ def post(kpex_netlist, cell, wanted_ports, names, ground, origin):
     kept_capacitors = [(f"C{number}", a, b, total[a, b]) for number, (a, b) in enumerate(sorted(total), 1)]
     lines += [f"{name} {a} {b} {value:.6g}" for name, a, b, value in kept_capacitors]
     lines += [f".ends {cell}", ""]
-    check(wanted_ports, kept_devices, kept_capacitors, wanted_ports, names, kpex_netlist)
+    check(ports, kept_devices, kept_capacitors, wanted_ports, names, kpex_netlist)
     return "\n".join(lines)
 
 

@@ -67,9 +67,12 @@ proc without {text net} {
     return $text
 }
 
-test extract-1.1 {the built netlist has the schematic's ports and every labelled net} -body {
-    check $extracted
-} -match glob -result {0 {*ports and the labelled nets b0 b1 b2 bank0 bank1 bank2 bias out ref source vargate vdd vss vtune are there}}
+# The labelled nets are the schematic's fourteen nets, its seven ports and bias, source, ref,
+# bank0, bank1, bank2 and vargate, as read off build/netlist/osc2g4.spice.
+test extract-1.1 {the built netlist passes the check and a copy with an inner net as a port fails} -body {
+    set text [regsub -line {^(\.subckt osc2g4 .*)$} [read_text $extracted] {\1 bias}]
+    list [check $extracted] [check [write extra_pin.spice $text]]
+} -match glob -result {{0 {*ports and the labelled nets b0 b1 b2 bank0 bank1 bank2 bias out ref source vargate vdd vss vtune are there}} {1 {*the ports are 'vdd vss b0 b1 b2 vtune out bias', not the schematic's 'vdd vss b0 b1 b2 vtune out'}}}
 
 foreach {number net} {2 out 3 source 4 bias} {
     test extract-1.$number "a copy without the net $net fails" -body {
@@ -85,12 +88,38 @@ test extract-1.5 {a copy that leaves out a pin fails} -body {
 
 test extract-1.6 {a copy with the pins in another order fails} -body {
     set text [regsub -line {^\.subckt osc2g4 vdd vss } [read_text $extracted] {.subckt osc2g4 vss vdd }]
-    lindex [check [write swapped.spice $text]] 0
-} -result 1
+    check [write swapped.spice $text]
+} -match glob -result {1 {*the ports are 'vss vdd b0 b1 b2 vtune out', not the schematic's 'vdd vss b0 b1 b2 vtune out'}}
 
-test extract-2.1 {post-processing kpex's netlist again gives the built netlist} -body {
-    list [post $kpex] [expr {[read_text [file join $scratch post.spice]] eq [read_text $extracted]}]
-} -result {{0 {}} 1}
+# Each device as its model and nodes. A resistor's ends and a MOS's drain and source are
+# sorted, since the layout may draw either end first.
+proc devices {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S*((?: [^ =]+)+?) (\S+)(?: \S+=\S+)*$} $line -> nodes model]} {
+            continue
+        }
+        set nodes [string trim $nodes]
+        if {$model eq "rppd"} {
+            set nodes [list {*}[lsort [lrange $nodes 0 1]] [lindex $nodes 2]]
+        } elseif {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lassign [lsort [list [lindex $nodes 0] [lindex $nodes 2]]] drain source
+            set nodes [list $drain [lindex $nodes 1] $source [lindex $nodes 3]]
+        }
+        lappend found "$model $nodes"
+    }
+    lsort $found
+}
+
+# The ports and the eighteen devices of build/netlist/osc2g4.spice (XL1, XM1, XM3, XM4, XR1, XR2,
+# XCB, XC2, XCS, XCK0 to XCK2, XMK0 to XMK2, XCV, XMV, XRV), written out by hand in that form.
+test extract-2.1 {post-processing kpex's netlist gives the schematic's ports and devices on its nets} -body {
+    set result [post $kpex]
+    set text [read_text [file join $scratch post.spice]]
+    regexp -line {^\.subckt osc2g4 (.*)$} $text -> ports
+    set found [devices $text]
+    list $result $ports [llength $found] $found
+} -result {{0 {}} {vdd vss b0 b1 b2 vtune out} 18 {{cap_cmim bias vss} {cap_cmim out bank0} {cap_cmim out bank1} {cap_cmim out bank2} {cap_cmim out source} {cap_cmim out vargate} {cap_cmim source vss} {inductor2 vdd out vss} {rppd bias ref vss} {rppd bias vdd vss} {rppd vargate vdd vss} {sg13_lv_nmos bank0 b0 vss vss} {sg13_lv_nmos bank1 b1 vss vss} {sg13_lv_nmos bank2 b2 vss vss} {sg13_lv_nmos out bias source vss} {sg13_lv_nmos ref ref vss vss} {sg13_lv_nmos source ref vss vss} {sg13_lv_pmos vtune vargate vtune vtune}}}
 
 test extract-2.2 {a missing kpex netlist fails} -body {
     post [file join $scratch absent.spice]
@@ -139,6 +168,11 @@ test extract-2.10 {fingers of unequal width on the same nets fail} -body {
     post [write uneven.spice $text]
 } -match glob -result {1 {*fingers of * m and * m on the same nets}}
 
+test extract-2.11 {kpex's netlist without the port vtune fails and writes nothing} -body {
+    set text [regsub -line {^(\.SUBCKT osc2g4 .*) vtune } [read_text $kpex] {\1 }]
+    list {*}[post [write no_vtune.spice $text]] [file exists [file join $scratch post.spice]]
+} -match glob -result {1 {*no_vtune.spice: the ports are 'vdd vss b0 b1 b2 out', not the schematic's 'vdd vss b0 b1 b2 vtune out'} 0}
+
 test extract-3.1 {kpex failing on an empty cell fails the run with its log} -body {
     set folder [file join $scratch empty]
     file mkdir $folder
@@ -172,13 +206,15 @@ proc itf {kind name} {
     list $thickness $permittivity
 }
 
-test extract-4.1 {a Metal3 plate's capacitance is within 30 % of the hand value} -body {
+test extract-4.1 {a Metal3 plate's capacitance is within 3 % of the hand value} -body {
     set side 50.0
     set folder [file join $scratch plate]
     file mkdir $folder
     exec klayout -zz -rd side=$side -rd out=[file join $folder plate.gds] -r [file join $cases plate.py] 2>@1
+
+    # kpex makes no port of the plate, a net that reaches no device, so vss is the only port.
     set result [extract run --gds [file join $folder plate.gds] --cell plate \
-        --schematic [write plate.spice ".subckt plate plate vss\n.ends\n"] \
+        --schematic [write plate.spice ".subckt plate vss\n.ends\n"] \
         --work [file join $folder run] --out [file join $folder plate_extracted.spice]]
     if {[lindex $result 0] != 0} {
         error [lindex $result 1]
@@ -204,11 +240,14 @@ test extract-4.1 {a Metal3 plate's capacitance is within 30 % of the hand value}
     set area_ff [expr {$eps0 * $side * $side / $series}]
     set fringe_ff [expr {4 * $side * 1.40 * $eps * pow($metal / $height, 0.222)}]
     set hand_ff [expr {$area_ff + $fringe_ff}]
-    if {abs($extracted_ff / $hand_ff - 1) <= 0.3} {
-        return "within 30 %"
+    set figures [format "kpex %.2f fF, hand %.2f fF (area %.2f, fringe %.2f, h %.2f um)" \
+        $extracted_ff $hand_ff $area_ff $fringe_ff $height]
+    puts "extract-4.1: $figures"
+    if {abs($extracted_ff / $hand_ff - 1) <= 0.03} {
+        return "within 3 %"
     }
-    format "kpex %.2f fF, hand %.2f fF (area %.2f, fringe %.2f, h %.2f um)" $extracted_ff $hand_ff $area_ff $fringe_ff $height
-} -result {within 30 %}
+    return $figures
+} -result {within 3 %}
 
 file delete -force $scratch
 cleanupTests
