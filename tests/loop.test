@@ -24,6 +24,10 @@ proc summary {crossings} {
     }
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : $value}
+}
+
 test loop-1.1 {unwrapping takes the step of least size} -body {
     lmap angle [errvo::loop::unwrap [list 3.0 -3.0 -2.0 3.1]] {format %.4f $angle}
 } -result {3.0000 3.2832 4.2832 3.1000}
@@ -81,22 +85,21 @@ test loop-3.5 {a crossing of positive slope alone is no oscillation} -body {
 # 1/(2 pi sqrt(LC)), the gain gm R and QL = R/(w0 L).
 test loop-4.1 {f0, gain and QL of an ideal parallel RLC two-port against the hand values} -body {
     lassign {1e3 10e-9 0.4e-12 2e-3} r l c gm
-    set f0 [expr {1 / (2 * $pi * sqrt($l * $c))}]
-    set hand [expr {$r / (2 * $pi * $f0 * $l)}]
     set frequencies {}
     set values {}
-    for {set i 0} {$i <= 400} {incr i} {
-        set f [expr {$f0 * (0.9 + 0.2 * $i / 400.0)}]
+    for {set i 0} {$i <= 600} {incr i} {
+        set f [expr {2.2e9 + 1e6 * $i}]
         set w [expr {2 * $pi * $f}]
         set y [list {0 0} {0 0} [list [expr {-$gm}] 0] [list [expr {1 / $r}] [expr {$w * $c - 1 / ($w * $l)}]]]
         lappend frequencies $f
         lappend values [errvo::twoport::gain [errvo::twoport::y2s $y 50]]
     }
     set found [errvo::loop::oscillation $frequencies $values]
-    list [expr {abs([dict get $found frequency] / $f0 - 1) < 1e-4}] \
-        [format %.3f [dict get $found gain]] [format %.3f $hand] \
-        [expr {abs([dict get $found ql] / $hand - 1) < 0.01}]
-} -result {1 6.021 6.325 1}
+    # f0 = 1/(2 pi sqrt(10 nH 0.4 pF)) = 2.51646 GHz, gm R = 2e-3 1000 = 2 or 6.0206 dB,
+    # QL = R/(w0 L) = 1000/(2 pi 2.51646 GHz 10 nH) = 1000/158.114 = 6.3246
+    list [near [expr {[dict get $found frequency] / 1e9}] 2.51646 1e-5] [near [dict get $found gain] 6.0206 1e-3] \
+        [near [dict get $found ql] 6.3246 5e-3]
+} -result {ok ok ok}
 
 test loop-5.1 {the point nearest a phase zero} -body {
     set nearest [errvo::loop::nearest {*}[gain {1 40 -2  2 25 -1  3 -30 -3}]]

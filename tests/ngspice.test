@@ -57,9 +57,29 @@ test ngspice-1.5 {runs in parallel end alike, and one failure fails them all} -c
         lappend folders [errvo::ngspice::prepare [folder $name] $rc]
     }
     lappend folders [errvo::ngspice::prepare [folder p4] [string map {{R1 in out 1k} {X1 in out nothere}} $rc]]
-    list [catch {errvo::ngspice::simulate $folders 3} message] [regexp -all {ngspice failed} $message] \
-        [lmap name {p1 p2 p3} {file size [file join [folder $name] out.dat]}]
-} -match glob -result {1 1 {[1-9]* [1-9]* [1-9]*}}
+    set caught [catch {errvo::ngspice::simulate $folders 3} message]
+    set traces [lmap name {p1 p2 p3} {errvo::wrdata::load [file join [folder $name] out.dat] 1}]
+
+    # The 10 ps ramp from 1 ns into RC = 1 ns leaves, after the ramp,
+    # v = 1 - 100 (exp(0.01) - 1) exp(-(t - 1 ns)/1 ns) = 1 - 1.00502 exp(-(t - 1 ns)/1 ns), and 0 before 1 ns.
+    # ngspice keeps within 5e-5 V of it at 10 ps steps, so 1e-4 V still shows a 0.1 % error in RC.
+    set deviations {}
+    foreach trace $traces {
+        set worst 0.0
+        foreach t [lindex $trace 0] v [lindex $trace 1] {
+            if {$t <= 1e-9} {
+                set worst [expr {max($worst, abs($v))}]
+            } elseif {$t >= 1.01e-9} {
+                set worst [expr {max($worst, abs($v - (1 - 1.00502 * exp(-($t - 1e-9) / 1e-9))))}]
+            }
+        }
+        lappend deviations [expr {$worst < 1e-4 ? "ok" : $worst}]
+    }
+
+    # equal decks on one thread give equal numbers, so the runs must match exactly
+    list $caught [regexp -all {ngspice failed in \S*p4:} $message] $deviations \
+        [lmap trace [lrange $traces 1 end] {expr {$trace eq [lindex $traces 0]}}]
+} -result {1 1 {ok ok ok} {1 1}}
 
 test ngspice-2.1 {an existing run folder is not overwritten} -constraints ngspice -body {
     file mkdir [folder taken]

@@ -54,6 +54,10 @@ proc bench {name testbench header netlist} {
     list $code [regsub {\n?child process exited abnormally$} $output ""] $errors
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance ? "ok" : $value}
+}
+
 proc figures {text} {
     set result {}
     foreach line [split $text \n] {
@@ -88,17 +92,16 @@ proc ideal {g low high count} {
 }
 
 test openloop-1.1 {the figures of an ideal loop: G's crossing, S21 matched at the input resistance} -body {
-    set f0 [expr {1 / (2 * $pi * sqrt(10e-9 * 0.4e-12))}]
     set wide [ideal 0.01 0.5e9 10e9 1901]
-    set found [errvo::openloop::measure [errvo::openloop::locate $wide] $wide [ideal 0.01 [expr {0.9 * $f0}] [expr {1.1 * $f0}] 401] 50]
-    # G = gm / (g + 1/R) and QL = (R || 1/g) / (w0 L); at z0 = 1/g = 100 Ohm S11 is 0,
-    # so S21 = 2 gm z0 / ((1 + z0 g)(1 + z0 / R)) equals G and the mismatch error is 0
-    list [expr {abs([dict get $found f0] / $f0 - 1) < 1e-5}] [format %.3f [dict get $found gm_db]] \
-        [format %.3f [expr {20 * log10(2e-3 / 0.011)}]] [format %.1f [dict get $found z0]] \
-        [format %.3f [dict get $found s21_gm_db]] [format %.3f [expr {20 * log10(0.4 / 2.2)}]] \
-        [expr {abs([dict get $found me_db]) < 1e-9}] \
-        [expr {abs([dict get $found ql] / (1 / 0.011 / (2 * $pi * $f0 * 10e-9)) - 1) < 0.01}]
-} -result {1 -14.807 -14.807 100.0 -14.807 -14.807 1 1}
+    set found [errvo::openloop::measure [errvo::openloop::locate $wide] $wide [ideal 0.01 2.2e9 2.8e9 601] 50]
+    # f0 = 1/(2 pi sqrt(10 nH 0.4 pF)) = 2.51646 GHz and w0 L = 158.114 Ohm.
+    # G = gm/(g + 1/R) = 2e-3/0.011 = 0.18182 or -14.8073 dB, z0 = 1/g = 100 Ohm, and
+    # QL = (R || 1/g)/(w0 L) = 90.909/158.114 = 0.57496. At z0 = 100 Ohm S11 is 0, so
+    # S21 = 2 gm z0/((1 + z0 g)(1 + z0/R)) = 0.4/2.2 = -14.8073 dB and the mismatch error is 0.
+    list [near [expr {[dict get $found f0] / 1e9}] 2.51646 1e-5] [near [dict get $found gm_db] -14.8073 1e-3] \
+        [near [dict get $found z0] 100.0 1e-6] [near [dict get $found s21_gm_db] -14.8073 1e-3] \
+        [near [dict get $found me_db] 0.0 1e-9] [near [dict get $found ql] 0.57496 5e-4]
+} -result {ok ok ok ok ok ok}
 
 foreach {case resistance expected} {1 9.99 10.0 2 10.01 10.01 3 9990 9990.0 4 10010 10000.0} {
     test openloop-1.[expr {$case + 1}] "the reference impedance is the input resistance clipped to 10 Ohm to 10 kOhm: $resistance Ohm" -body {

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 namespace eval spiral {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable model [file join $root spice spiral.lib]
+    variable cases [file join $root tests cases]
     variable sizes [file join $root layout osc2g4.sizes]
     variable gds [file join $root build gds osc2g4.gds]
     variable length_script [file join $root layout spiral_length.py]
@@ -339,6 +340,18 @@ proc spiral::relative {a b} {
     return [expr {abs($a - $b)/abs($b)}]
 }
 
+# model against hand resistance, at DC for frequency 0
+proc spiral::temperature_check {temperature frequency tolerance {model ""}} {
+    set geometry [current_geometry]
+    set hand [resistance [drawn $geometry] [stack] $temperature $frequency]
+    set values [series_branch $geometry $temperature $model]
+    set value [dict get $values [expr {$frequency > 0 ? "r" : "rdc"}]]
+    if {[relative $value $hand] < $tolerance} {
+        return ok
+    }
+    return "model [format %.4f $value] Ohm, hand [format %.4f $hand] Ohm"
+}
+
 # gds measurement
 proc spiral::measure_gds {path} {
     variable length_script
@@ -418,6 +431,16 @@ proc spiral::synthetic_gds {name} {
     return [file join $folder $name.gds]
 }
 
+proc spiral::patched_model {name patch} {
+    variable scratch
+    variable model
+    file mkdir $scratch
+    set path [file join $scratch $name.lib]
+    file copy -force $model $path
+    exec patch --batch --forward --quiet --no-backup-if-mismatch $path $patch
+    return $path
+}
+
 proc spiral::faulty_model {name edit} {
     variable scratch
     variable model
@@ -436,10 +459,10 @@ proc spiral::faulty_model {name edit} {
     return $path
 }
 
-test spiral-sizes-1 {the size file gives the spiral geometry} -body {
-    set geometry [spiral::current_geometry]
-    expr {[dict get $geometry w] > 0 && [dict get $geometry n] >= 1}
-} -result 1
+# the chosen spiral of doc/design_notes.rst
+test spiral-sizes-1 {the size file gives the chosen spiral} -body {
+    spiral::current_geometry
+} -result {w 8 s 2.1 d 143.5 n 6}
 
 test spiral-sizes-2 {a size file without spiral_turns fails} -body {
     spiral::geometry [dict create spiral_w 6 spiral_s 2.1 spiral_d 150]
@@ -500,24 +523,44 @@ test spiral-q-1 {Q at 2.44 GHz equals the closed-form value within 0.5 %} -body 
 } -result ok
 
 test spiral-hot-1 {R at 2.44 GHz and 85 C follows resistivity and skin depth within 0.5 %} -body {
-    set geometry [spiral::current_geometry]
-    set hand [spiral::resistance [spiral::drawn $geometry] [spiral::stack] 85 $spiral::frequency]
-    set model [dict get [spiral::series_branch $geometry 85] r]
-    expr {[spiral::relative $model $hand] < 0.005 ? "ok" : "model [format %.3f $model] Ohm, hand [format %.3f $hand] Ohm"}
+    spiral::temperature_check 85 $spiral::frequency 0.005
 } -result ok
 
 test spiral-hot-2 {DC resistance at 85 C follows resistivity within 0.5 %} -body {
-    set geometry [spiral::current_geometry]
-    set hand [spiral::resistance [spiral::drawn $geometry] [spiral::stack] 85 0]
-    set model [dict get [spiral::series_branch $geometry 85] rdc]
-    expr {[spiral::relative $model $hand] < 0.005 ? "ok" : "model [format %.3f $model] Ohm, hand [format %.3f $hand] Ohm"}
+    spiral::temperature_check 85 0 0.005
 } -result ok
 
 test spiral-cold-1 {R at 2.44 GHz and -20 C follows resistivity and skin depth within 0.5 %} -body {
-    set geometry [spiral::current_geometry]
-    set hand [spiral::resistance [spiral::drawn $geometry] [spiral::stack] -20 $spiral::frequency]
-    set model [dict get [spiral::series_branch $geometry -20] r]
-    expr {[spiral::relative $model $hand] < 0.005 ? "ok" : "model [format %.3f $model] Ohm, hand [format %.3f $hand] Ohm"}
+    spiral::temperature_check -20 $spiral::frequency 0.005
+} -result ok
+
+# The skin branch's quadratic is fitted at -20 C and 85 C. Between and beyond
+# those points it must stay within the 0.06 % that doc/design_notes.rst gives
+# for -40 C to 125 C. For the chosen spiral the expression gives 13.4405 Ohm at
+# 50 C, 15.7630 Ohm at 125 C and 10.5285 Ohm at -40 C, and 7.3761, 9.0884 and
+# 5.3215 Ohm at DC.
+test spiral-hot-3 {R at 2.44 GHz and 50 C follows resistivity and skin depth within 0.06 %} -body {
+    spiral::temperature_check 50 $spiral::frequency 0.0006
+} -result ok
+
+test spiral-hot-4 {DC resistance at 50 C follows resistivity within 0.5 %} -body {
+    spiral::temperature_check 50 0 0.005
+} -result ok
+
+test spiral-hot-5 {R at 2.44 GHz and 125 C follows resistivity and skin depth within 0.06 %} -body {
+    spiral::temperature_check 125 $spiral::frequency 0.0006
+} -result ok
+
+test spiral-hot-6 {DC resistance at 125 C follows resistivity within 0.5 %} -body {
+    spiral::temperature_check 125 0 0.005
+} -result ok
+
+test spiral-cold-2 {R at 2.44 GHz and -40 C follows resistivity and skin depth within 0.06 %} -body {
+    spiral::temperature_check -40 $spiral::frequency 0.0006
+} -result ok
+
+test spiral-cold-3 {DC resistance at -40 C follows resistivity within 0.5 %} -body {
+    spiral::temperature_check -40 0 0.005
 } -result ok
 
 test spiral-analyses-1 {the model runs in .op, .ac, .tran and .sp with the kit's models} -body {
@@ -570,6 +613,17 @@ test spiral-fault-4 {an instance without nr_r fails the run} -body {
         [regsub { nr_r=\S+} [spiral::instance $geometry "la 0 0"] ""]] \n]
     spiral::run_ngspice [spiral::deck $spiral::model 27 $circuit "op\nprint i(vdrive)"]
 } -returnCodes error -match glob -result {*ngspice failed*}
+
+# row S3 of doc/design_review.rst
+test spiral-fault-5 {a copy of the model without temperature coefficients misses the hot and cold hand values} -body {
+    set model [spiral::patched_model no_temperature [file join $spiral::cases spiral_no_temperature.patch]]
+    set found {}
+    foreach {temperature frequency} [list 85 $spiral::frequency 85 0 -20 $spiral::frequency] {
+        set check [spiral::temperature_check $temperature $frequency 0.005 $model]
+        lappend found [expr {$check eq "ok" ? "agrees at $temperature C, $frequency Hz" : "misses"}]
+    }
+    set found
+} -result {misses misses misses}
 
 test spiral-results-1 {a value that ngspice did not print is an error} -body {
     spiral::results "rdc = 1.0\nyr = abc\n" {rdc yr}

@@ -33,7 +33,7 @@ proc Clean {output} {
 
 # The tune bench on the cases' ideal cell and small testbench, run in a child
 # process with a project root of its own; gives exit code, stdout and stderr.
-proc bench {name netlist {jobs 4}} {
+proc bench {name netlist {jobs 2}} {
     set root [file join $::scratch $name]
     file mkdir [file join $root build netlist] [file join $root run]
     file copy [file join $::cases tb_small.spice] [file join $root build netlist tb_osc2g4.spice]
@@ -169,19 +169,29 @@ test tune-3.4 {a growing run decides nothing and fails} -body {
     file delete -force {*}[glob -nocomplain -directory [tcltest::temporaryDirectory] envelope*]
 } -returnCodes error -match glob -result {run c6_v0 has not settled: peak swing changed by +*}
 
+# Hand values of the ideal cell. Its 9 nH and 5 Ohm coil rings with C at
+# f = sqrt(1/(L C) - (R/L)^2) / (2 pi). C is 0.35 pF and the 50 fF load, with 10,
+# 20 and 40 fF for the code's bits and 15 fF at the upper tune end. Code 0 at
+# vtune 0 (400 fF) gives 2651.1 MHz, the highest frequency, and code 7 at the upper
+# tune end (485 fF) gives 2407.33 MHz, the lowest. Adjacent codes overlap by
+# f(410 fF + c 10 fF) - f(415 fF + c 10 fF), least 12.9 MHz between codes 6 and 7,
+# so the margin is 2400 - 2407.33 = -7.33 MHz. The coil's loss in parallel is
+# R C / L, largest at code 7 with 0.2694 mS, where the swing is least. The cubic
+# source's fundamental is (-1 mS + 3 mS A^2) A at a peak swing A. It balances R1's
+# 0.5 mS and the coil's loss when 3 mS A^2 = 1 mS - 0.5 mS - 0.2694 mS, so the
+# least swing is 277.2 mV. The supply feeds RL only, 1.2 V / 6 kOhm = 200 uA, since
+# the odd cubic draws no mean current. The runs read about 0.7 MHz low, mostly from
+# the time step. The margin's tolerance of 1.5 MHz still fails on the next edge,
+# 12.9 MHz, and on half or twice the margin.
 test tune-4.1 {the bench on an ideal cell: figures against hand values} -constraints ngspice -body {
     lassign [bench ideal [file join $cases cells_ideal.spice]] code output errors
     set printed [figures $output]
-    set ranges {}
-    foreach bits {0 1 2 3 4 5 6 7} {
-        lappend ranges [list [dict get $printed f_c${bits}_v0_mhz] [dict get $printed f_c${bits}_v1_mhz]]
-    }
-    # 9 nH with 0.35 pF and the 50 fF load; swing from the cubic conductance and the losses
+    dict with printed {}
     list $code $errors [dict size $printed] \
-        [expr {abs([dict get $printed f_c0_v0_mhz] / 2652.6 - 1) < 0.005}] \
-        [expr {abs([dict get $printed swing_min_mv] / 283 - 1) < 0.03}] \
-        [dict get $printed idd_max_ua] \
-        [expr {abs([dict get $printed cover_margin_mhz] - [errvo::coverage::margin $ranges]) < 0.002}]
+        [expr {abs($f_c0_v0_mhz / 2651.1 - 1) < 0.005 ? 1 : $f_c0_v0_mhz}] \
+        [expr {abs($swing_min_mv / 277.2 - 1) < 0.01 ? 1 : $swing_min_mv}] \
+        $idd_max_ua \
+        [expr {abs($cover_margin_mhz - -7.33) < 1.5 ? 1 : $cover_margin_mhz}]
 } -result {0 {} 51 1 1 200.00 1}
 
 test tune-4.2 {the bench on a cell that does not oscillate: the rows fail by their figures} -constraints ngspice -body {

@@ -115,11 +115,12 @@ test twoport-3.5 {a matrix without four elements fails} -body {
 } -returnCodes error -result {a two-port S matrix has four elements, not 3}
 
 test twoport-4.1 {K uses |D| squared: with |D| it would lie above 1, with |D| squared it lies below} -body {
+    # D = 0.6 0.6 - 0.3 j1.1 = 0.36 - j0.33, so |D| = 0.4884 and |D|^2 = 0.2385, and |S12 S21| = 0.33.
+    # K = (1 - 0.36 - 0.36 + 0.2385)/0.66 = 0.7856; with |D| it would be 0.7684/0.66 = 1.1642.
     set s {{0.6 0} {0.3 0} {0 1.1} {0.6 0}}
-    set d [magnitude [errvo::twoport::determinant $s]]
-    set linear [expr {(1 - 0.36 - 0.36 + $d) / (2 * 0.33)}]
-    list [format %.4f [errvo::twoport::rollet $s]] [format %.4f $linear] [errvo::twoport::stable $s]
-} -result {0.7856 1.1642 0}
+    list [format %.4f [errvo::twoport::rollet $s]] [format "%.4f %.4f" {*}[errvo::twoport::determinant $s]] \
+        [errvo::twoport::stable $s]
+} -result {0.7856 {0.3600 -0.3300} 0}
 
 # S11 = a, S22 = 0, S12 S21 = 0.5: K = (1 - a^2 + 0.25) / 1, and B1 = 1 + a^2 - 0.25 > 0
 foreach {case k expected} {1 1.001 1 2 0.999 0} {
