@@ -77,18 +77,20 @@ handcheck: build/netlist/osc2g4.spice build/netlist/tb_osc2g4.spice
 	@grep -q '^XC2 out break ' build/handcheck/osc2g4_open.spice
 	cp spice/handcheck/openloop.sp spice/handcheck/kick.sp spice/handcheck/spiral.sp build/handcheck/
 	sed -n 's/^XL1 vdd out vss /XL1 0 out 0 /p' build/netlist/osc2g4.spice > build/handcheck/spiral_instance.spice
+	sed -n 's/^XL1 vdd out vss /XS series meter 0 /p' build/netlist/osc2g4.spice >> build/handcheck/spiral_instance.spice
 	@grep -q '^XL1 0 out 0 inductor2 ' build/handcheck/spiral_instance.spice
+	@grep -q '^XS series meter 0 inductor2 ' build/handcheck/spiral_instance.spice
 	sed -e '$$a set num_threads=1' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > build/handcheck/.spiceinit
-	cd build/handcheck && ngspice -b openloop.sp > openloop.log 2>&1 && grep -E '^(idd_ua|m1_ua|m4_ua|m1_gs_ms|f0_hz|gm_db|crossings)' openloop.log
+	cd build/handcheck && ngspice -b openloop.sp > openloop.log 2>&1 && grep -E '^(idd_ua|m1_ua|m4_ua|m1_gs_ms|out_v|bias_v|source_v|m1_source_ff|m3_drain_ff|f0_hz|gm_db|crossings)' openloop.log
 	sed -e 's/mos_tt/mos_ss/; s/res_typ/res_wcs/; s/cap_typ/cap_wcs/; s/ at tt,/ at ss_hot,/' -e '/^\.param vdd/i .temp 85' \
 	    build/handcheck/openloop.sp > build/handcheck/openloop_ss_hot.sp
 	@grep -q '^\.temp 85' build/handcheck/openloop_ss_hot.sp
 	cd build/handcheck && ngspice -b openloop_ss_hot.sp > openloop_ss_hot.log 2>&1 && grep -E '^(idd_ua|m1_ua|m4_ua|m1_gs_ms|f0_hz|gm_db)' openloop_ss_hot.log
-	cd build/handcheck && ngspice -b kick.sp > kick.log 2>&1 && grep -E '^(early_mv|late_mv|growth_db|f_mhz)' kick.log
-	cd build/handcheck && ngspice -b spiral.sp > spiral.log 2>&1 && grep -E '^(spiral_temp|q|l_nh|rp_ohm) ' spiral.log
+	cd build/handcheck && ngspice -b kick.sp > kick.log 2>&1 && grep -E '^(early_peak_mv|late_peak_mv|growth_db|dc_idd_ua|late_idd_ua|f_mhz)' kick.log
+	cd build/handcheck && ngspice -b spiral.sp > spiral.log 2>&1 && grep -E '^(spiral_temp|rdc_ohm|l_series_nh|r_series_ohm|q|l_nh|rp_ohm|band_edge_hz|low_l_nh|tm2_delta_um|r1_l_nh|r1_rdc_ohm) ' spiral.log
 
 # second review, case 1: the varactor gate as drawn, and held at vtune as leakage would hold it without RV
-review: build/netlist/tb_osc2g4.spice handcheck
+review: build/netlist/tb_osc2g4.spice $(EXTRACTED) handcheck
 	@mkdir -p build/review/drawn build/review/leak
 	cp build/netlist/tb_osc2g4.spice build/review/drawn/tb.spice
 	sed -e 's/^XRV vargate vdd vss rppd .*/RV vargate vtune 1G/' build/netlist/tb_osc2g4.spice > build/review/leak/tb.spice
@@ -109,6 +111,20 @@ review: build/netlist/tb_osc2g4.spice handcheck
 	  (cd build/review/$$run && ngspice -b spiral_hot.sp > spiral_hot.log 2>&1) || exit 1 ; \
 	  echo "$$run:" $$(grep -E '^(f0_hz|gm_db)' build/review/$$run/spiral_hot.log) ; \
 	done
+	@mkdir -p build/review/geometries build/review/fingers
+	cp spice/review/spiral_geometries.sp build/handcheck/.spiceinit build/review/geometries/
+	cd build/review/geometries && ngspice -b spiral_geometries.sp > spiral_geometries.log 2>&1
+	grep '^geometry ' build/review/geometries/spiral_geometries.log \
+	    | awk '$$11 >= $$13 && $$9 >= 8 && $$9 <= 12 && $$7 > best { best = $$7; line = $$0 } END { if (line == "") exit 1; print "best between 8 and 12 nH:", line }'
+	cp spice/review/fingers.sp build/handcheck/.spiceinit build/review/fingers/
+	grep -E '^X\S+ (out bias source|source bias out) sub! sg13_lv_nmos ' build/extract/run/kpex/osc2g4__osc2g4/osc2g4_k25d_pex_netlist.spice \
+	    | sed -e 's/ sub! / 0 /' -e 's/ out / apart /' > build/review/fingers/fingers.spice
+	grep -E '^X\S+ out bias source vss sg13_lv_nmos ' $(EXTRACTED) \
+	    | sed -e 's/^X\S*/Xmerged/' -e 's/ out / merged /' -e 's/ vss / 0 /' >> build/review/fingers/fingers.spice
+	@test $$(grep -c ' apart ' build/review/fingers/fingers.spice) = $$(sed -n 's/^m1_ng //p' $(SIZES))
+	@test $$(grep -c '^Xmerged ' build/review/fingers/fingers.spice) = 1
+	cd build/review/fingers && ngspice -b fingers.sp > fingers.log 2>&1 && grep -E '^(apart_ff|merged_ff|difference_ff) ' fingers.log
+	awk '/^C/ { total[$$2] += $$4; total[$$3] += $$4 } END { for (net in total) printf "wiring %s %.1f fF\n", net, total[net] * 1e15 }' $(EXTRACTED) | sort
 
 clean:
 	rm -rf build

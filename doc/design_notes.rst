@@ -106,14 +106,15 @@ Skin effect
 The one-sided expression of Yue and Wong is applied to the TopMetal2 and TopMetal1
 parts separately, with delta = sqrt(rho / (pi f mu0)). At 2.44 GHz the skin depth in
 TopMetal2 is 1.85 um at 27 C, 1.68 um at -20 C and 2.04 um at 85 C, against 3.0 um of
-metal. The series resistor carries the DC resistance. The skin branch adds the
+metal (the spiral deck of ``make handcheck`` prints them). The series resistor carries the DC resistance. The skin branch adds the
 excess, with its corner set so that the series resistance and its slope against log
 frequency both equal the expression at 2.44 GHz. The branch's reactance at 2.44 GHz
 is taken off the series inductor, so the inductance at 2.44 GHz is the Wheeler value.
-Over 2.28 to 2.62 GHz the series resistance stays within 0.1 % of the expression and
-the inductance within 0.3 % of the Wheeler value. Towards DC the resistance falls to
-the drawn DC value and the inductance rises about 6 % above the Wheeler value, which
-only the supply feed sees.
+The spiral deck of ``make handcheck`` reads the series branch at the band's edges and
+at 1 MHz. Over 2.28 to 2.62 GHz the inductance stays within 0.3 % of its value at
+2.44 GHz, and the series resistance runs from 12.47 to 12.95 Ohm around 12.71 Ohm.
+Towards DC the resistance falls to the drawn DC value and the inductance rises 5.8 %
+above the Wheeler value, to 10.73 nH at 1 MHz, which only the supply feed sees.
 
 Temperature
 ~~~~~~~~~~~
@@ -123,9 +124,10 @@ tc2 on real resistors and inductors referred to 27 C. The DC resistor takes the
 length-weighted coefficient of the two metals. The skin branch's resistor and
 inductor, and the part of the series inductor that offsets the branch's reactance,
 scale with one quadratic in temperature, fitted to the skin-effect excess at -20 C
-and 85 C, so resistivity and skin depth both follow the temperature. Between -40 C
-and 125 C the series resistance at 2.44 GHz stays within 0.06 % of the expression
-evaluated at that temperature. The model does not use temper in its expressions,
+and 85 C, so resistivity and skin depth both follow the temperature. At -40, 50 and
+125 C, away from the fit, the series resistance at 2.44 GHz stays within 0.06 % of the
+expression evaluated at that temperature (tests/spiral.test, spiral-hot-3, spiral-hot-5
+and spiral-cold-2; the largest gap is 0.052 % at 125 C). The model does not use temper in its expressions,
 because ngspice turns such an element into a behavioural source, which has no
 thermal noise.
 
@@ -154,9 +156,10 @@ not change with temperature.
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-The figures come from the spiral tests' own ngspice runs of the subcircuit
-(tests/spiral.test, the series-branch run for L and R with LB shorted through a meter,
-and the one-port run for Q with LA and the substrate grounded, as the tank uses it).
+The spiral deck of ``make handcheck`` prints these figures. It runs the series branch
+for L and R, with LB shorted through a meter and the underpass capacitance taken off,
+and the one port for Q, with LA and the substrate grounded as the tank uses it.
+tests/spiral.test holds the same runs to hand values of the equations.
 
 ==============================  ===========  ===========  ===========
 quantity                        -20 C        27 C         85 C
@@ -168,12 +171,15 @@ Q at 2.44 GHz                   8.82         8.06         7.30
 ==============================  ===========  ===========  ===========
 
 The geometry is w = 8 um, s = 2.1 um, d = 143.5 um and 6 turns, with an outer diameter
-of 261 um. The current-sheet expression gives 10.19 nH. Seen from the tank, with the
-shunt capacitance included, the spiral reads 11.01 nH and a parallel resistance of
-1.38 kOhm at 27 C and 1.25 kOhm at 85 C (the spiral deck of ``make handcheck``, an
-AC run at 2.44 GHz). Among the geometries of about 300 um that the model was run on,
-the best Q in the 8 to 12 nH range was 8.3. None reaches the Q near 12 that the plan
-first assumed.
+of 260.6 um. With an average diameter of 202.1 um and a fill ratio of 0.290, the
+current-sheet expression gives 10.19 nH by hand. Seen from the tank, with the shunt
+capacitance included, the same deck reads 11.01 nH and a parallel resistance of
+1.38 kOhm at 27 C and 1.25 kOhm at 85 C.
+
+``make review`` runs the model over spirals of 300 um outer diameter with 3 to 8 turns
+and widths of 4 to 16 um, and leaves out those whose inner diameter the PCell would
+raise. The best one-port Q between 8 and 12 nH is 8.6, for 5 turns of 10 um and
+10.1 nH. None reaches the Q near 12 that the plan first assumed.
 
 Hand sizing
 -----------
@@ -201,7 +207,8 @@ Numbers
 ~~~~~~~
 
 The operating point comes from the open-loop hand-check decks of ``make handcheck``,
-an .op at tt and at ss_hot. The spiral's Rp comes from its spiral deck.
+an .op at tt and at ss_hot, which print the currents and gm + gmb. The spiral's Rp
+comes from its spiral deck, and the last two rows are worked from the rows above.
 
 ===========================================  ====================  ====================
 quantity                                     tt                    ss_hot
@@ -214,27 +221,30 @@ x = gs Rp                                    9.3                   6.9
 best self-terminated gain sqrt(x) / 2        3.6 dB                2.3 dB
 ===========================================  ====================  ====================
 
-The source node carries CS (216 fF) and about 90 fF of M1's gate and junction
-capacitance and M3's drain, so with C2 at 315 fF n is about 0.51, above the
-1 / sqrt(x) of 0.33 that the formula prefers. A smaller n needs a larger CS and with
+The source node carries CS, 216 fF of cap_cmim at 1.5 fF per square micron, and the
+devices' capacitance. The tt .op of ``make handcheck`` gives 106 fF for M1's source
+(intrinsic, overlap and junction) and 25 fF for M3's drain, so with C2 at 315 fF n is
+about 0.48, above the 1 / sqrt(x) of 0.33 that the formula prefers. A smaller n needs a larger CS and with
 it more series capacitance in the tank, which lowers the spiral's share of the tank
 and the frequency at which Rp is reached, so n was set by open-loop runs across C2
 and CS rather than by the formula. With x of 6.9 at ss_hot, the 3 dB gain margin row is out of reach for this
 spiral and current even before the bank and varactor losses. The sweep of sustaining
 width and resonator capacitance takes this up.
 
-The tap in the first cut puts omega (C2 + Cs) at about 1.4 times gs, so the tap leads
-by about 35 degrees and the loop's phase zero lies above the tank's resonance, where
+The tap in the first cut puts omega (C2 + Cs) at about 1.6 times gs at the open loop's
+2559 MHz, so the tap leads by about 33 degrees and the loop's phase zero lies above the tank's resonance, where
 the gain is below its peak.
 
 Bank, varactor and tuning
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The binary bank unit is 3.4 by 3.4 um of cap_cmim, 17.3 fF, switched by 12 um of
-sg13_lv_nmos. Off, the unit leaves its cap in series with the switch's drain
-junction, so each unit step adds about 10 fF to a tank of about 385 fF and moves the
-frequency by about 1.25 %. Each code's varactor span must exceed that step with
-overlap. The varactor's gate is held at vdd through RV (52 kOhm of rppd), so the
+The binary bank unit is 3.4 by 3.4 um of cap_cmim, 17.3 fF by its area, switched by
+12 um of sg13_lv_nmos. Off, the unit leaves its cap in series with the switch's drain
+junction. Each unit step moves the frequency by about 1.3 %, from 2484.5 to 2452.1 MHz
+between codes 0 and 1 at vtune 0 in the tune bench at tt on the extracted netlist
+(``make extracted``). That is 2.6 % of the tank's capacitance, about 10 fF of the
+400 fF or so that the spiral resonates with. Each code's varactor span must exceed that step with
+overlap. The varactor's gate is held at vdd through RV (200 squares of rppd, 52 kOhm), so the
 gate-to-well voltage runs from 1.2 V at vtune = 0 (accumulation, most capacitance) to
 0 at vtune = 1.2 V, and the frequency rises with vtune. Without RV the gate would
 float on two insulators, and leakage would hold it at vtune, where it does not tune
@@ -250,8 +260,11 @@ Current
 The supply current is M1's tail and the reference branch. The reference current is
 (vdd - Vgs4) / (R1 + R2), so the bcs resistors and the fast transistors both raise it.
 On the extracted netlist the tune bench's figures over the seven corners (see Benches
-at the seven corners) run from 276 uA at ss_cold to 385 uA at ff_cold, 327 uA at tt. The tail holds the average current in oscillation
-within about 1 % of its DC value.
+at the seven corners) run from 276 uA at ss_cold to 385 uA at ff_cold, 327 uA at tt. In
+oscillation the average supply current falls below its DC value. The kick deck of
+``make handcheck`` reads 307.2 uA over 55 to 60 ns, at 278 mV peak, against 323.3 uA
+at its DC operating point, 5 % less, because the tail leaves saturation at the troughs
+of the source's swing.
 
 Runs of the first cut
 ---------------------
@@ -264,9 +277,10 @@ schematic netlist moves that terminal to a new net), drives the source through a
 bench DC block as port 1 and ends the opened terminal as port 2, and reads the
 Randall/Hock gain of the .sp sweep from 0.5 to 10 GHz at tt, code 2, vtune 0.6 V, on
 the schematic. Its continuous phase crosses zero once, falling, at 2559 MHz, with a
-gain of 1.19 dB there. The open-loop supply current is 323.3 uA. The same deck
-closed, in spice/handcheck/kick.sp, starts from a 0.1 mA kick of 0.2 ns and grows by
-8.2 dB from 2 to 60 ns, to 278 mV peak, at 2538 MHz.
+gain of 1.19 dB there. The open-loop supply current is 323.3 uA, equal to the closed
+loop's DC current in the kick deck. The same circuit closed, in spice/handcheck/kick.sp,
+starts from a 0.1 mA kick of 0.2 ns. Its swing at out grows by 8.2 dB, from 108 mV
+peak over 2 to 4 ns to 278 mV peak over 55 to 60 ns, at 2538 MHz.
 
 Benches at the seven corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,12 +317,13 @@ ff_hot     383.1        8.6 MHz       -19.4 MHz      96.1 mV      0.053
 
 The design is centred for the extracted layout, so the schematic misses coverage at
 the fast corners, where its frequencies lie 2 to 3 % high. At the hot corners the
-lowest codes barely oscillate or die, which sets the swing figure and, at ff_hot, the
-coverage margin. The swing is current-limited, and it falls with the loop gain at the
-hot corners and the low codes.
+highest codes, whose frequencies are lowest, barely oscillate or die, which sets the
+swing figure and, at ff_hot, the coverage margin. The swing is current-limited, and it
+falls with the loop gain at the hot corners and the high codes.
 
-The per-code open-loop figures at tt on the extracted netlist (``make extracted``),
-where the reference impedance came to 103 to 117 Ohm:
+The per-code open-loop figures at tt on the extracted netlist, where the reference
+impedance came to 103 to 117 Ohm. ``make extracted`` writes them to
+build/extracted/openloop.tt.txt.
 
 =======  ==========  ========  ===========  ========  ======  ======  =======
 run      f0 MHz      gm_db     s21_gm_db    me_db     ql      k       b1
@@ -331,8 +346,8 @@ c7_v0    2293.215    0.542     -1.587       0.206     2.780   4.275   0.7719
 c7_v1    2348.171    0.670     -1.584       0.309     2.750   4.207   0.7720
 =======  ==========  ========  ===========  ========  ======  ======  =======
 
-The open-loop f0 lies about 0.5 % above the closed loop's frequency from the tune
-bench at the same code and tune end. The stage is unconditionally stable (K above 3.7
+The open-loop f0 lies 0.4 to 0.7 % above the closed loop's frequency from the tune
+bench at the same code and tune end (both in ``make extracted``). The stage is unconditionally stable (K above 3.7
 and B1 above 0.75 at tt). The loaded Q of the loop, about 2.7, is well below the
 spiral's 8.1, because the source's conductance loads the tap heavily, as the hand
 sizing says.
@@ -354,16 +369,20 @@ its netlist.
 - The extractor writes every MOS finger as a device of its own with its share of the
   diffusion. layout/extract.py merges the fingers on the same nets into one device of
   ng fingers, whose diffusion the kit's model computes for the PCell's shared
-  fingers, as in the schematic. Kept apart, the 16 fingers of M1 read 24 fF more at
-  the drain in an AC run of the kit's model than the same device with ng = 16, with
-  the same drain area and perimeter.
+  fingers, as in the schematic. The fingers deck of ``make review`` runs both forms
+  of M1 at its tt operating point. The 16 fingers as the extractor writes them read
+  95.2 fF at the drain at 2.44 GHz, and the merged device 71.2 fF, 23.9 fF less.
 - The substrate net is joined to vss and each well to its ntap1 net, as the tap cells
   tie them. The labelled nets keep their names, and the subcircuit's ports follow the
   schematic's order.
 - Capacitors are summed for each pair of nets.
 
-The first layout put 60.6 fF of wiring on out and 40.2 fF on vargate, and moved the
-frequency down by 9.4 % from schematic to extracted. The layout now places M1, C2, CS,
+The first layout put 60.6 fF of wiring on out and 40.2 fF on vargate. From schematic
+to extracted it moved the frequency down by 8.3 % at code 0 and by 6.4 % at code 7,
+at tt and vtune 0. These figures come from a one-off run on commit f043e4f, whose
+layout and extraction ``make build`` rebuilt, with the tune bench run at tt on both of
+its netlists and the net totals summed as ``make review`` sums them now. No make target
+repeats that run. The layout now places M1, C2, CS,
 the bank with a switch under each cap, and CV with the varactor at the spiral's lead,
 joined by short stacks on the top metals.
 
@@ -381,17 +400,20 @@ ref        27.2
 vdd        53.4
 =========  =======================
 
-These are the capacitor totals of each net in build/extract/osc2g4.spice as
-``make build`` writes it for the sizes in layout/osc2g4.sizes. tests/extract.test holds klayout-pex to a
-hand calculation on a 50 um square of Metal3 that the test draws, 36.26 fF against
-36.73 fF from the area and fringe on the kit's layer stack (sg13g2_typ.itf).
+These are the capacitor totals of each net in build/extract/osc2g4.spice for the sizes
+in layout/osc2g4.sizes, which ``make review`` prints. tests/extract.test, extract-4.1,
+holds klayout-pex within 3 % of a hand calculation on a 50 um square of Metal3 that
+the test draws, and prints both figures, 36.26 fF against 36.73 fF from the area and
+fringe on the kit's layer stack (sg13g2_typ.itf).
 
 signoff's pex check holds the extracted netlist to the schematic and to at least half
-of the capacitance that Magic extracts. Magic counts the spiral's own metal inside the
-inductor2 outline, about 109 fF, and the rppd bodies, about 47 fF, which the spiral
-model and the kit's device models carry. The extracted netlist holds 188.2 fF against
-Magic's 389.6 fF, so the check refuses it, and no row gets a value in signoff. That
-stands as a 'tool:' row in signoff/pending.
+of the capacitance that Magic extracts. signoff run prints the two totals. The
+extracted netlist holds 188.2 fF against Magic's 389.6 fF, so the check refuses it,
+and no row gets a value in signoff. That stands as a 'tool:' row in signoff/pending.
+A one-off reading of Magic's netlist in signoff's run folder put about 109 fF of the
+difference on the spiral's own metal inside the inductor2 outline and about 47 fF on
+the rppd bodies, which the spiral model and the kit's device models carry. No make
+target repeats that reading.
 
 After the layout was redrawn, the spiral's inner diameter, C2 and the bank unit were
 set so that the extracted range covers the band at every corner. The shift from

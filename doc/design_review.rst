@@ -6,6 +6,11 @@ that showed it, its severity, the fix or the reason for none, and the test or ru
 that covers it. "Not built yet" marks a finding whose part comes later, and the part
 stands in signoff/pending until then.
 
+The failing cases of the first round are the review's own runs, as the Errvo design
+review of the architecture, round 1, reports them. They are not repeated in this
+repository. Every figure in the last column comes from the test or make target that
+it names, which prints it.
+
 First round
 -----------
 
@@ -28,7 +33,7 @@ First round
      - Common-gate M1 with the tank at the drain and a capacitive tap into the source.
      - ``make handcheck`` at tt, code 2, vtune 0.6 V: the open-loop phase crosses zero
        once, falling, at 2559 MHz with a gain of 1.19 dB, and the closed loop grows
-       8.2 dB from a 0.1 mA kick to 278 mV peak at 2538 MHz.
+       8.2 dB after a 0.1 mA kick, to 278 mV peak at 2538 MHz.
    * - 2
      - A loop break at M1's gate removes its DC bias.
      - With the gate on the port, leakage set it to 0.417 to 0.432 V instead of 0.486 V,
@@ -36,8 +41,9 @@ First round
      - high
      - Break at C2's source-side terminal, so the amplifier keeps its bias.
      - tests/openloop.test, openloop-5.1: the open-loop supply current at the
-       operating point equals the closed loop's within 1 % (323.31 uA both at tt,
-       code 2, vtune 0.6 V).
+       operating point equals the closed loop's within 1 %. ``make handcheck`` prints
+       323.3 uA for both at tt, code 2, vtune 0.6 V, the open deck's .op and the kick
+       deck's DC point.
    * - 3
      - The break net has no name in the project's extracted netlist.
      - KLayout's extractor names an unlabelled net by number, so the bench cannot find
@@ -59,15 +65,18 @@ First round
      - A tail current sink sets the average.
      - The tune bench's idd_max_ua at all seven corners on the extracted netlist
        (``make extracted``): 276.0 uA (ss_cold) to 384.8 uA (ff_cold), against 400 uA.
+       The tail holds the average below its DC value. The kick deck of
+       ``make handcheck`` reads 307.2 uA in oscillation against 323.3 uA at DC.
    * - 5
      - The gain budget at 300 uA does not reach 3 dB.
      - A Colpitts at 300 uA with 6 nH at Q 10 gave 0 to 1.1 dB.
      - high
      - Budget gm Rp of at least 7 at ss_hot, never raise the spiral's Q.
      - Still open. With the spiral model's Q of 8.1 (7.3 at 85 C) the first cut has
-       gm Rp of 9.3 at tt and 6.9 at ss_hot, and the self-terminated gain of the tap
-       peaks at sqrt(gm Rp) / 2, 2.3 dB at ss_hot (finding R2 below). The nine-step
-       sweep is not built yet.
+       gm Rp of 9.3 at tt and 6.9 at ss_hot (gm + gmb from ``make handcheck``'s .op,
+       Rp from its spiral deck), and the self-terminated gain of the tap peaks at
+       sqrt(gm Rp) / 2, 2.3 dB at ss_hot (finding R2 below). The nine-step sweep is
+       not built yet.
    * - 6
      - The Leeson inputs follow the port reference impedance.
      - The stage's F moved from 12.4 to 0.07 dB between a 10 Ohm and a 10 kOhm source.
@@ -82,16 +91,19 @@ First round
      - high
      - Counts cut to about 18M steps, the mixer counted, a whole run timed on two
        cores.
-     - The tune bench on the first cut: 14,819 steps a run in 1.74 s, about 8.5k steps
-       a second on one thread. The timed whole CI run on two cores is in
-       doc/design_notes.rst, Timing.
+     - The tune run's step count and time, and the timed whole CI run on two cores,
+       are in the design notes, Timing.
    * - 8
      - The startup bench stopped at 1.5 us, before the 2 us limit.
      - 300k steps of 5 ps end at 1.5 us.
      - medium
      - 10 ps steps to 3 us, and a start not reached prints 3 us as a lower bound.
-     - The tune bench's counts: 50 ns in at most 15,000 steps reaches its 20 measured
-       cycles after 30 ns at every code and corner. The startup bench is not built yet.
+     - The tune bench's counts: 50 ns in at most 15,000 steps, with 20 cycles measured
+       after 30 ns. On the extracted netlist (``make extracted``) every run that
+       oscillates gets its 20 cycles. The runs that do not oscillate give no
+       frequency. In the bench's run names (code, then tune end 0 or 1.2 V) they are
+       c6_v0, c7_v0 and c7_v1 at tt_hot, c4_v0, c5_v0, c6_v0, c6_v1, c7_v0 and c7_v1 at
+       ss_hot, and c7_v0 at ff_hot. The startup bench is not built yet.
    * - 9
      - Faults that stop the oscillation crash the bench instead of failing the row.
      - Half the spiral's Q left the Ps search without a root, and the bench exited
@@ -133,8 +145,9 @@ First round
 Second round
 ------------
 
-These cases came from a second reading of the plan and the specification. Each was run
-in the shortest simulation that shows it.
+These cases came from a second reading of the plan and the specification. S1 and S3
+were run in the shortest simulation that shows them, and ``make review`` repeats both.
+S2 has not been run, because the startup bench is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +186,11 @@ in the shortest simulation that shows it.
      - high
      - The metal resistance and its skin depth follow the circuit temperature (tc1 and
        tc2 on the model's resistors and inductors).
-     - tests/spiral.test: R at 85 C (AC and DC) and at -20 C against hand values within
-       0.5 %, which a copy of the model without temperature coefficients fails.
+     - tests/spiral.test: R at 2.44 GHz against hand values within 0.5 % at -20 and
+       85 C (spiral-hot-1, spiral-cold-1) and within 0.06 % at -40, 50 and 125 C, and
+       the DC resistance at each of those temperatures. spiral-fault-5 applies a patch
+       that strips the temperature coefficients from a copy of the model and shows
+       that the copy misses the hand values at 85 C and -20 C.
 
 Found while sizing the first cut
 --------------------------------
@@ -194,7 +210,7 @@ Found while sizing the first cut
        formula gives.
      - An octagonal inductor2 with 8 turns, w = 6 um and d = 150 um gives 18.8 nH, not
        about 9.3 nH, and 13.0 Ohm at DC once the TopMetal1 underpasses and vias are
-       counted.
+       counted (the spiral deck of ``make handcheck``).
      - medium
      - The first cut uses 6 turns, w = 8 um, d = 143.5 um, for 10.1 nH.
      - tests/spiral.test: L within 1 % of a hand calculation of the formula, and within
@@ -205,6 +221,9 @@ Found while sizing the first cut
        x = gm Rp, at most sqrt(x) / 2. At x = 7 that is 2.4 dB, where gm Rp / 4
        promises 4.9 dB.
      - high
-     - A 3 dB gain margin needs gm Rp of at least 8 before other losses
-       (doc/design_notes.rst, hand sizing).
-     - Not built yet: the openloop bench's gain margin at seven corners.
+     - A 3 dB gain margin needs gm Rp of at least 8 before other losses (the design
+       notes, Hand sizing). The first cut cannot get there, and the plan moves to a
+       common-source stage opened at M1's gate.
+     - The openloop bench's gm_min_db on the extracted netlist (``make extracted``):
+       -0.26 dB at ss_hot to 1.07 dB at ff_cold, against 3 dB. The row stays unmet in
+       signoff/pending.

@@ -30,6 +30,7 @@ chan configure $channel -buffering line
 # Setting tcltest's variable directly, since [outputChannel] takes a file name.
 set tcltest::outputChannel $channel
 
+set started [clock seconds]
 tcltest::runAllTests
 flush $channel
 
@@ -39,6 +40,7 @@ if {$broken} {
     puts "$broken test files exited with errors"
 }
 set failed [expr {$count(Failed) + $broken}]
+puts "tcltest took [expr {[clock seconds] - $started}] s"
 set line "$count(Passed) passed, $failed failed"
 if {$count(Skipped) > 0} {
     append line ", $count(Skipped) skipped"

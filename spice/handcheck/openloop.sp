@@ -28,6 +28,14 @@ let m1_ua = @n.x1.xm1.nsg13_lv_nmos[ids]*1e6
 let m4_ua = @n.x1.xm4.nsg13_lv_nmos[ids]*1e6
 let m1_gs_ms = (@n.x1.xm1.nsg13_lv_nmos[gm] + @n.x1.xm1.nsg13_lv_nmos[gmb])*1e3
 print idd_ua m1_ua m4_ua m1_gs_ms
+let out_v = v(out)
+let bias_v = v(x1.bias)
+let source_v = v(source)
+print out_v bias_v source_v
+* M1's and M3's capacitance on the source node: intrinsic, overlap and junction
+let m1_source_ff = (@n.x1.xm1.nsg13_lv_nmos[css] + @n.x1.xm1.nsg13_lv_nmos[cgsol] + @n.x1.xm1.nsg13_lv_nmos[cjs])*1e15
+let m3_drain_ff = (@n.x1.xm3.nsg13_lv_nmos[cdd] + @n.x1.xm3.nsg13_lv_nmos[cgdol] + @n.x1.xm3.nsg13_lv_nmos[cjd])*1e15
+print m1_source_ff m3_drain_ff
 sp lin 1901 0.5e9 10e9
 let g = (s_2_1 - s_1_2)/(1 - s_1_1*s_2_2 + s_2_1*s_1_2 - 2*s_1_2)
 let gain_db = db(g)

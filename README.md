@@ -1,9 +1,15 @@
 # Errvo
 
-Errvo sizes a sub-milliwatt 2.4 GHz LC oscillator, osc2g4, and the passive mixer that it
-drives, mix2g4, on IHP SG13G2, by the open-loop two-port method, and signs them off. The
-circuits are xschem schematics and KLayout Python layouts of the project, the simulator is
-ngspice, and the sign-off is the machine's `signoff` command.
+Errvo is a tool for sizing a sub-milliwatt 2.4 GHz LC oscillator, osc2g4, on IHP SG13G2
+by the open-loop two-port method, and for signing it off. The circuits are xschem
+schematics and KLayout Python layouts of the project, the simulator is ngspice, and the
+sign-off is the machine's `signoff` command.
+
+This release holds osc2g4's first cut, a common-gate stage, with its schematic, layout,
+extracted netlist, tune and openloop benches and its tests. It does not meet the swing
+and gain margin rows yet, and signoff/pending lists every row and part that is still
+open. The passive mixer that the oscillator drives, mix2g4, has its locked limits file
+but no circuit yet.
 
 ## The design
 
@@ -31,19 +37,32 @@ doc/design_review.rst the review findings and their covering runs.
 | tclsh 8.6 with tcllib and tcltest | the tool and its tests |
 | signoff | DRC, LVS, extraction and the specification's rows |
 
-The PDK is ihp-sg13g2 under PDK_ROOT. The Makefile sets PDK=ihp-sg13g2 for every run.
-klayout-pex needs Python 3.12. `make build` makes a venv for it in build/venv from
-PYTHON312 (by default /root/.pyenv/versions/3.12.1/bin/python) and installs it from
-PyPI.
+## Set-up
+
+The machine must have ngspice, xschem, KLayout with the kit's SG13_dev PCells, the
+`signoff` command, the ihp-sg13g2 PDK under PDK_ROOT (by default /opt/pdk) and a
+Python 3.12 for klayout-pex. The Makefile sets PDK=ihp-sg13g2 for every run.
+
+.ci/run installs tcl8.6, tcllib, make and patch from Debian and stops with a message if
+any of the machine's tools is missing. `make build` makes the klayout-pex venv in
+build/venv from PYTHON312 (by default /root/.pyenv/versions/3.12.1/bin/python) and
+installs klayout-pex 0.6.12 into it from PyPI.
+
+The specification's limits and corners are the locked files
+signoff/osc2g4.limits.toml and signoff/mix2g4.limits.toml. `signoff lock` compares
+them with the lock beside the repository, and every `signoff run` does the same before
+its other checks.
 
 ## Commands
 
-`make` builds every netlist, the layout and the extracted netlist, then runs the tune bench on the schematic at
-the typical corner and prints its figures. Until the sizing job exists, this is the main
-job.
+`make` builds every netlist, the layout and the extracted netlist, then runs the tune
+bench on the schematic at the typical corner and prints its figures. Until the sizing
+job exists, this is the main job.
 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`) and then
 `signoff run signoff/osc2g4.toml`.
+
+The design notes, Timing, give how long each of these takes.
 
 `make build` writes the netlists to build/netlist/, the layout to build/gds/osc2g4.gds
 and the extracted netlist to build/extract/osc2g4.spice. `make handcheck` runs the
@@ -51,7 +70,9 @@ first cut's open-loop AC deck, closed-loop kick and spiral deck at the typical c
 and `make review` the runs of the second review's cases.
 
 `make extracted` runs the tune and openloop benches on the extracted netlist at the
-seven corners and prints their row figures. `tclsh bin/errvo bench NAME --corner CORNER
+seven corners and prints their row figures. The per-code figures that it does not print
+are in build/extracted/BENCH.CORNER.txt, and each run's deck and log in
+build/extracted/BENCH/CORNER/. `tclsh bin/errvo bench NAME --corner CORNER
 --netlist FILE --dir FOLDER` runs one bench that way on any cell netlist.
 
 `tclsh bin/errvo openloop --corner tt --code 3 --vtune 0.6` prints the open-loop
@@ -62,9 +83,8 @@ figures of one code and tune voltage on the schematic, or on the netlist that
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. A run that ends
 SIGNOFF OPEN has failed items, each of which stands in signoff/pending with its reason,
-and CI prints that list. The specification's limits and corners are the locked files
-signoff/osc2g4.limits.toml and signoff/mix2g4.limits.toml, which signoff compares with
-the project's lock.
+and CI prints that list. signoff writes its figures and each bench's output to
+build/signoff/osc2g4/, report.json and spec/ among them.
 
 signoff's pex check refuses the project's extracted netlist, so signoff measures no
 row of the specification yet. That stands in signoff/pending as a 'tool:' row, and CI
