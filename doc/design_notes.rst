@@ -434,18 +434,20 @@ ff_hot     2419 to 2706            2391 to 2623            -2.8 %         dies e
 Other sizes tried on the extracted layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt below changed the size file of a copy, rebuilt the layout and its
-extraction with ``make build``, and ran the tune bench outside signoff on the
-extracted netlist at tt, ss_cold, ss_hot and ff_hot. The first four started from the
+Each attempt below was a one-off run. It changed the size file of a copy, rebuilt the
+layout and its extraction with ``make build``, and ran the tune bench outside signoff
+on the extracted netlist at tt, ss_cold, ss_hot and ff_hot. No make target repeats
+these runs. The first four started from the
 chosen sizes with the spiral's d at 142 um, the last two from the chosen sizes. None
 beat the chosen sizes at every corner.
 
 ===========================================  ===============================================
 sizes changed                                tune bench on the extracted netlist
 ===========================================  ===============================================
-bank unit 3.5 um, C2 14 um                   cover_margin -37.2 MHz at ff_hot, where the two
-                                             lowest codes no longer oscillate
-bank unit 3.6 um                             cover_margin -6.2 MHz at ff_hot
+bank unit 3.5 um, C2 14 um                   cover_margin -37.2 MHz at ff_hot, where codes 6
+                                             and 7 no longer oscillate at vtune 0
+bank unit 3.6 um                             cover_margin -6.2 MHz at ff_hot, where codes 6
+                                             and 7 no longer oscillate at vtune 0
 spiral d 143 um                              cover_margin 3.4 MHz at ff_hot, 14.9 at ss_cold
 spiral d 144 um                              cover_margin 13.1 MHz at ff_hot, 4.2 at ss_cold
 CS 15 um, spiral d 135 um (n about 0.43)     swing_min 220 mV at ss_cold and 200.5 at tt, but
@@ -469,39 +471,43 @@ The quarter_width fault
 tests/faults/quarter_width.patch cuts M1 to a quarter of its width. On the extracted
 netlist of the patched copy (``make build`` and the benches outside signoff at tt and
 ss_hot), gm_min_db falls from 0.542 to -0.244 dB at tt and from -0.255 to -1.359 dB at
-ss_hot, and cover_margin_mhz from 30.4 to -83.5 MHz at tt, where the oscillating codes no
-longer span the band. signoff cannot show either catch. The gain margin row
+ss_hot, and cover_margin_mhz from 30.4 to -83.5 MHz at tt. That is the least value the
+margin can take, because every code that still oscillates lies above 2483.5 MHz. signoff cannot show either catch. The gain margin row
 fails without the fault too, and no row gets a value on the extracted netlist while
 pex refuses it, so both [[fault]] entries stand in signoff/pending.
 
 Timing
 ------
 
-A whole CI run (``.ci/run`` on a clean clone with an empty HOME, on two cores with
-``taskset -c 0,1`` and ERRVO_JOBS=2) took 319 s, apt included. Its parts, timed again
-one by one on the same two cores:
+One whole CI run was timed on a fresh clone of commit 99c68c2, so that ``make build``
+made the venv and every netlist, layout and extraction anew. It ran as
+``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and ERRVO_JOBS=2, after
+every other process of the machine had been moved to its other six cores. .ci/run
+prints the time of each of its steps, and tcltest and signoff print their own parts.
+The clone had no lock beside it, so signoff's lock check had nothing to compare there.
+The whole run took 451 s.
 
 ================================================  =========
 step                                              wall time
 ================================================  =========
-make build, without the venv's install            15 s
-klayout-pex inside it                             15 s
-tclsh tests/all.tcl (240 tests)                   72 s
-signoff run: lock, pex, spec, drc, lvs, faults    about 45 s (pex 4 s, drc 9 s, lvs 10 s, faults 18 s)
-make extracted: tune and openloop at 7 corners    223 s
+apt-get update and install                        3 s
+make build, with the venv's install               54 s
+klayout-pex inside it                             19 s
+tclsh tests/all.tcl (248 tests)                   98 s
+signoff run (pex 6 s, spec 6 s, drc 14 s,         42 s
+lvs 13 s, faults 28 s)
+make extracted: tune and openloop at 7 corners    254 s
 ================================================  =========
 
-signoff runs no bench now, because its pex refuses the extracted netlist. An earlier
-whole signoff run on two cores, on the first layout whose extraction it accepted,
-took 393 s, of which the tune and openloop benches at seven corners took 168 s and
-the two quarter_width faults 225 s.
+signoff runs no bench now, because its pex refuses the extracted netlist. ``make``
+adds the tune bench on the schematic at tt to ``make build``, and that bench took 50 s
+on the same two cores, after the run.
 
-One tune run is 14,819 steps in about 1.7 s on one thread, and one corner of the
-openloop bench 32 .sp runs in 10 to 13 s. At that speed the benches still to come,
-counted as architecture section 4 plans them, add about 20 minutes on two cores:
-startup about 250 s, the Leeson part of openloop about 120 s, accept about 40 s,
-pnoise about 50 s, mcfreq about 30 s, the four faults about 680 s and the mixer about
-75 s. With the fixed steps that makes about 28 minutes, within the 60 minutes of CI,
-so no step count was cut. Once signoff accepts the extracted netlist and runs the
-benches itself, ``make extracted`` leaves CI, which would otherwise run every bench
-twice.
+One tune run of that clone, the tt run of code 0 at vtune 0 on the extracted netlist,
+is 14,819 steps. Run again alone on one core, with the other cores busy, it took
+3.1 s, about 4,800 steps a second. A wide .sp sweep of the openloop bench (1901
+points) took 0.25 s. At that speed the 18M steps that the Errvo architecture, section 4,
+plans for all benches and faults come to about 31 minutes on two cores. With the builds and
+tests of this run that stays within the 60 minutes of CI, so no step count was cut.
+Once signoff accepts the extracted netlist and runs the benches itself,
+``make extracted`` leaves CI, which would otherwise run every bench twice.
