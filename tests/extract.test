@@ -67,14 +67,14 @@ proc without {text net} {
     return $text
 }
 
-# The labelled nets are the schematic's fourteen nets, its seven ports and bias, source, ref,
-# bank0, bank1, bank2 and vargate, as read off build/netlist/osc2g4.spice.
+# The labelled nets are the schematic's eighteen nets, its eight ports and pbias, bank0_d to bank2_g,
+# varactor_d, varactor_g and varactor_well, as read off build/netlist/osc2g4.spice.
 test extract-1.1 {the built netlist passes the check and a copy with an inner net as a port fails} -body {
-    set text [regsub -line {^(\.subckt osc2g4 .*)$} [read_text $extracted] {\1 bias}]
+    set text [regsub -line {^(\.subckt osc2g4 .*)$} [read_text $extracted] {\1 pbias}]
     list [check $extracted] [check [write extra_pin.spice $text]]
-} -match glob -result {{0 {*ports and the labelled nets b0 b1 b2 bank0 bank1 bank2 bias out ref source vargate vdd vss vtune are there}} {1 {*the ports are 'vdd vss b0 b1 b2 vtune out bias', not the schematic's 'vdd vss b0 b1 b2 vtune out'}}}
+} -match glob -result {{0 {*ports and the labelled nets b0 b1 b2 bank0_d bank0_g bank1_d bank1_g bank2_d bank2_g out outb pbias varactor_d varactor_g varactor_well vdd vss vtune are there}} {1 {*the ports are 'vdd vss b0 b1 b2 vtune out outb pbias', not the schematic's 'vdd vss b0 b1 b2 vtune out outb'}}}
 
-foreach {number net} {2 out 3 source 4 bias} {
+foreach {number net} {2 out 3 outb 4 pbias} {
     test extract-1.$number "a copy without the net $net fails" -body {
         lassign [check [write without_$net.spice [without [read_text $extracted] $net]]] code output
         list $code [regexp "no net $net, which the layout labels" $output]
@@ -82,14 +82,14 @@ foreach {number net} {2 out 3 source 4 bias} {
 }
 
 test extract-1.5 {a copy that leaves out a pin fails} -body {
-    set text [regsub -line {^(\.subckt osc2g4 .*) vtune out$} [read_text $extracted] {\1 out}]
+    set text [regsub -line {^(\.subckt osc2g4 .*) outb$} [read_text $extracted] {\1}]
     check [write no_pin.spice $text]
-} -match glob -result {1 {*the ports are 'vdd vss b0 b1 b2 out', not the schematic's 'vdd vss b0 b1 b2 vtune out'}}
+} -match glob -result {1 {*the ports are 'vdd vss b0 b1 b2 vtune out', not the schematic's 'vdd vss b0 b1 b2 vtune out outb'}}
 
 test extract-1.6 {a copy with the pins in another order fails} -body {
     set text [regsub -line {^\.subckt osc2g4 vdd vss } [read_text $extracted] {.subckt osc2g4 vss vdd }]
     check [write swapped.spice $text]
-} -match glob -result {1 {*the ports are 'vss vdd b0 b1 b2 vtune out', not the schematic's 'vdd vss b0 b1 b2 vtune out'}}
+} -match glob -result {1 {*the ports are 'vss vdd b0 b1 b2 vtune out outb', not the schematic's 'vdd vss b0 b1 b2 vtune out outb'}}
 
 # Each device as its model and nodes. A resistor's ends and a MOS's drain and source are
 # sorted, since the layout may draw either end first.
@@ -111,15 +111,16 @@ proc devices {text} {
     lsort $found
 }
 
-# The ports and the eighteen devices of build/netlist/osc2g4.spice (XL1, XM1, XM3, XM4, XR1, XR2,
-# XCB, XC2, XCS, XCK0 to XCK2, XMK0 to XMK2, XCV, XMV, XRV), written out by hand in that form.
+# The ports and the thirty devices of build/netlist/osc2g4.spice (XL1, XM1, XC1, XC2, XMP, XMR, XRR,
+# XCB, XCKkD, XMKk, XCKkG, XRKkD and XRKkG for each bit k, XCVD, XMVD, XMVG, XCVG, XRVD, XRVG, XRT),
+# written out by hand in that form.
 test extract-2.1 {post-processing kpex's netlist gives the schematic's ports and devices on its nets} -body {
     set result [post $kpex]
     set text [read_text [file join $scratch post.spice]]
     regexp -line {^\.subckt osc2g4 (.*)$} $text -> ports
     set found [devices $text]
     list $result $ports [llength $found] $found
-} -result {{0 {}} {vdd vss b0 b1 b2 vtune out} 18 {{cap_cmim bias vss} {cap_cmim out bank0} {cap_cmim out bank1} {cap_cmim out bank2} {cap_cmim out source} {cap_cmim out vargate} {cap_cmim source vss} {inductor2 vdd out vss} {rppd bias ref vss} {rppd bias vdd vss} {rppd vargate vdd vss} {sg13_lv_nmos bank0 b0 vss vss} {sg13_lv_nmos bank1 b1 vss vss} {sg13_lv_nmos bank2 b2 vss vss} {sg13_lv_nmos out bias source vss} {sg13_lv_nmos ref ref vss vss} {sg13_lv_nmos source ref vss vss} {sg13_lv_pmos vtune vargate vtune vtune}}}
+} -result {{0 {}} {vdd vss b0 b1 b2 vtune out outb} 30 {{cap_cmim bank0_g outb} {cap_cmim bank1_g outb} {cap_cmim bank2_g outb} {cap_cmim out bank0_d} {cap_cmim out bank1_d} {cap_cmim out bank2_d} {cap_cmim out varactor_d} {cap_cmim out vss} {cap_cmim outb varactor_g} {cap_cmim outb vss} {cap_cmim vdd pbias} {inductor2 out outb vss} {rppd bank0_d vss vss} {rppd bank0_g vss vss} {rppd bank1_d vss vss} {rppd bank1_g vss vss} {rppd bank2_d vss vss} {rppd bank2_g vss vss} {rppd pbias vss vss} {rppd varactor_d vdd vss} {rppd varactor_g vdd vss} {rppd varactor_well vtune vss} {sg13_lv_nmos bank0_d b0 bank0_g vss} {sg13_lv_nmos bank1_d b1 bank1_g vss} {sg13_lv_nmos bank2_d b2 bank2_g vss} {sg13_lv_nmos out outb vss vss} {sg13_lv_pmos out pbias vdd vdd} {sg13_lv_pmos pbias pbias vdd vdd} {sg13_lv_pmos varactor_well varactor_d varactor_well varactor_well} {sg13_lv_pmos varactor_well varactor_g varactor_well varactor_well}}}
 
 test extract-2.2 {a missing kpex netlist fails} -body {
     post [file join $scratch absent.spice]
@@ -139,8 +140,8 @@ test extract-2.5 {a capacitance that is no number fails} -body {
 } -match glob -result {1 {*value.spice:*: '1.2q' is no capacitance}}
 
 test extract-2.6 {kpex's netlist without a labelled net fails} -body {
-    post [write lost.spice [without [read_text $kpex] bias]]
-} -match glob -result {1 {*kpex kept no net bias, which the layout labels}}
+    post [write lost.spice [without [read_text $kpex] pbias]]
+} -match glob -result {1 {*kpex kept no net pbias, which the layout labels}}
 
 test extract-2.7 {a substrate that no ptap1 ties fails} -body {
     post [write untied.spice [regsub -all -line {^X\S+ \S+ sub! ptap1$} [read_text $kpex] ""]]
@@ -151,8 +152,8 @@ test extract-2.8 {a device with a node too few fails} -body {
 } -match glob -result {1 {*inductor2 has 2 nodes, not 3}}
 
 test extract-2.9 {M1's fingers become one device of the schematic's width and finger count} -body {
-    regexp -line {^XM1 out bias source vss sg13_lv_nmos w=(\S+)u l=(\S+)u ng=(\d+) } [read_text $schematic] -> width length fingers
-    set found [regexp -all -inline -line {^X\S+ out bias source vss sg13_lv_nmos .*$} [read_text $extracted]]
+    regexp -line {^XM1 out outb vss vss sg13_lv_nmos w=(\S+)u l=(\S+)u ng=(\d+) } [read_text $schematic] -> width length fingers
+    set found [regexp -all -inline -line {^X\S+ out outb vss vss sg13_lv_nmos .*$} [read_text $extracted]]
     if {[llength $found] != 1} {
         error "not one M1 in the extracted netlist: $found"
     }
@@ -163,15 +164,33 @@ test extract-2.9 {M1's fingers become one device of the schematic's width and fi
 
 test extract-2.10 {fingers of unequal width on the same nets fail} -body {
     set text [read_text $kpex]
-    regexp -line {^(X\S+ out bias source \S+ sg13_lv_nmos w=)(\S+)( .*)$} $text line head width tail
+    regexp -line {^(X\S+ out outb vss \S+ sg13_lv_nmos w=)(\S+)( .*)$} $text line head width tail
     set text [string map [list $line "${head}[expr {$width / 2}]$tail"] $text]
     post [write uneven.spice $text]
 } -match glob -result {1 {*fingers of * m and * m on the same nets}}
 
+# vtune may stand anywhere among kpex's ports, which run on over continuation lines.
+proc drop_port {text port} {
+    set lines {}
+    set header 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt } $line]} {
+            set header 1
+        } elseif {![string match +* $line]} {
+            set header 0
+        }
+        if {$header} {
+            regsub -all "\\s${port}(?=\\s|$)" $line {} line
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
 test extract-2.11 {kpex's netlist without the port vtune fails and writes nothing} -body {
-    set text [regsub -line {^(\.SUBCKT osc2g4 .*) vtune } [read_text $kpex] {\1 }]
+    set text [drop_port [read_text $kpex] vtune]
     list {*}[post [write no_vtune.spice $text]] [file exists [file join $scratch post.spice]]
-} -match glob -result {1 {*no_vtune.spice: the ports are 'vdd vss b0 b1 b2 out', not the schematic's 'vdd vss b0 b1 b2 vtune out'} 0}
+} -match glob -result {1 {*no_vtune.spice: the ports are 'vdd vss b0 b1 b2 out outb', not the schematic's 'vdd vss b0 b1 b2 vtune out outb'} 0}
 
 test extract-3.1 {kpex failing on an empty cell fails the run with its log} -body {
     set folder [file join $scratch empty]

@@ -25,6 +25,9 @@ C {devices/lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=0}
 C {devices/capa.sym} 600 0 0 0 {name=Cload value=50f m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=0}
+C {devices/capa.sym} 800 0 0 0 {name=Cloadb value=50f m=1}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l25 sig_type=std_logic lab=outb}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l26 sig_type=std_logic lab=0}
 C {devices/isource.sym} 700 0 0 0 {name=Ikick value="pulse(0 \{ikick\} 0.2n 20p 20p 0.2n)"}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=l15 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l16 sig_type=std_logic lab=out}
@@ -36,3 +39,4 @@ C {devices/lab_pin.sym} 200 -270 0 1 {name=l20 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 200 -250 0 1 {name=l21 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l22 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 400 -250 0 0 {name=l23 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 400 -210 0 0 {name=l24 sig_type=std_logic lab=outb}

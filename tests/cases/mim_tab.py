@@ -23,7 +23,7 @@ def area(cell, layer, trans=pya.DTrans()):
 
 
 # A small cap_cmim whose Metal5 bottom plate gets a tab in the top cell. The tab reaches 20 nm over
-# the MIM, as the landing of osc2g4's smallest bank cap does.
+# the MIM, as a landing drawn too close to a small cap would.
 cap = pcell("cmim", {"w": "3.3u", "l": "3.3u"})
 top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans()))
 plate, mim, top_metal = area(cap, (67, 0)), area(cap, (36, 0)), area(cap, (126, 0))
