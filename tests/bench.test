@@ -55,4 +55,21 @@ test bench-1.6 {a missing cell netlist fails} -body {
     errvo::bench::standalone $root [list --corner tt --netlist [file join $scratch absent.spice] --dir [file join $scratch none]]
 } -returnCodes error -match glob -result {the cell netlist * is missing}
 
+test bench-1.7 {a limits file that names the kit nokit is refused} -setup {
+    set other [file join $scratch root]
+    file mkdir [file join $other signoff]
+    file copy [file join $root signoff osc2g4.toml] [file join $other signoff osc2g4.toml]
+    set text [read_text [file join $root signoff osc2g4.limits.toml]]
+    if {![regsub -line {^kit = "ihp-sg13g2"} $text {kit = "nokit"} text]} {
+        error "the limits file names no kit ihp-sg13g2"
+    }
+    set out [open [file join $other signoff osc2g4.limits.toml] w]
+    puts -nonewline $out $text
+    close $out
+} -body {
+    errvo::bench::standalone $other [list --corner tt --netlist $netlist --dir [file join $scratch none]]
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -result {errvo works with the ihp-sg13g2 kit only, not with 'nokit'}
+
 cleanupTests

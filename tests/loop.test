@@ -54,13 +54,13 @@ test loop-2.4 {a crossing through a whole turn counts, interpolated in frequency
     summary [errvo::loop::crossings $frequencies $values]
 } -result {{falling 1.5000 GHz 3.000 dB}}
 
-# three crossings, falling, rising and falling; the falling ones with unequal gains
-set first {1 20 3  2 -10 3  3 -20 0  4 10 0  5 20 1  6 -15 1  7 -30 1}
-set second {1 20 1  2 -10 1  3 -20 0  4 10 0  5 20 3  6 -15 3  7 -30 3}
+# three crossings, falling, rising and falling, all above 0 dB; the falling ones with unequal gains
+set first {1 20 3  2 -10 3  3 -20 2  4 10 2  5 20 1  6 -15 1  7 -30 1}
+set second {1 20 1  2 -10 1  3 -20 2  4 10 2  5 20 3  6 -15 3  7 -30 3}
 
 test loop-3.1 {every crossing with the sign of its slope} -body {
     summary [errvo::loop::crossings {*}[gain $first]]
-} -result {{falling 1.6667 GHz 3.000 dB} {rising 3.6667 GHz 0.000 dB} {falling 5.5714 GHz 1.000 dB}}
+} -result {{falling 1.6667 GHz 3.000 dB} {rising 3.6667 GHz 2.000 dB} {falling 5.5714 GHz 1.000 dB}}
 
 test loop-3.2 {f0 is the negative-slope crossing of higher gain, the first of two} -body {
     set found [errvo::loop::oscillation {*}[gain $first]]
@@ -73,13 +73,42 @@ test loop-3.3 {f0 is the negative-slope crossing of higher gain, the second of t
     list [format %.4f [expr {[dict get $found frequency] / 1e9}]] [format %.3f [dict get $found gain]]
 } -result {5.5714 3.000}
 
-test loop-3.4 {Barkhausen's third criterion: as many positive-slope crossings as negative fail} -body {
+test loop-3.4 {Barkhausen's third criterion: as many positive-slope crossings as negative above 0 dB fail} -body {
     errvo::loop::oscillation {*}[gain {1 20 3  2 -10 3  3 10 3}]
-} -returnCodes error -result {Barkhausen's third criterion fails from 1 to 3 GHz: the phase crosses zero once with negative slope and once with positive slope}
+} -returnCodes error -result {Barkhausen's third criterion fails from 1 to 3 GHz: above 0 dB the phase crosses zero once with negative slope and once with positive slope}
 
 test loop-3.5 {a crossing of positive slope alone is no oscillation} -body {
     errvo::loop::oscillation {*}[gain {1 -10 3  2 10 3}]
 } -returnCodes error -result {the loop phase crosses zero once from 1 to 2 GHz, never with negative slope}
+
+# the Pierce's wide sweep (design review R2.9): a falling crossing at the carrier
+# above 0 dB and a rising one at 5 to 6 GHz far below it. The falling crossing lies
+# at 1 + 20/30 = 1.6667 GHz, the rising one at 5 + 10/30 = 5.3333 GHz.
+set pierce {1 20 6  2 -10 6  3 -60 -20  4 -90 -40  5 -10 -55  6 20 -60  7 30 -65}
+
+# the points with the values at the given indices replaced
+proc changed {points args} {
+    foreach {index value} $args {
+        lset points $index $value
+    }
+    return $points
+}
+
+test loop-3.6 {a rising crossing below 0 dB is not counted: one falling above 0 dB gives f0} -body {
+    set found [errvo::loop::oscillation {*}[gain $pierce]]
+    list [summary [dict get $found crossings]] [format %.4f [expr {[dict get $found frequency] / 1e9}]] \
+        [format %.3f [dict get $found gain]] [dict get $found falling] [dict get $found rising]
+} -result {{{falling 1.6667 GHz 6.000 dB} {rising 5.3333 GHz -56.667 dB}} 1.6667 6.000 1 0}
+
+test loop-3.7 {a rising crossing above 0 dB still counts against the falling one} -body {
+    errvo::loop::oscillation {*}[gain [changed $pierce 14 1 17 1]]
+} -returnCodes error -result {Barkhausen's third criterion fails from 1 to 7 GHz: above 0 dB the phase crosses zero once with negative slope and once with positive slope}
+
+test loop-3.8 {a loop with no crossing above 0 dB has no carrier, and its f0 is still read} -body {
+    set found [errvo::loop::oscillation {*}[gain [changed $pierce 2 -2 5 -2]]]
+    list [format %.4f [expr {[dict get $found frequency] / 1e9}]] [format %.3f [dict get $found gain]] \
+        [dict get $found falling] [dict get $found rising]
+} -result {1.6667 -2.000 0 0}
 
 # An ideal VCCS of gm from port 1 into a parallel RLC at port 2: G = gm Zp, so f0 is
 # 1/(2 pi sqrt(LC)), the gain gm R and QL = R/(w0 L).

@@ -80,10 +80,13 @@ proc errvo::loop::crossings {frequencies values} {
 }
 
 # The oscillation that the loop gain predicts: f0 at the crossing of negative slope
-# with the highest gain, where there must be more of those than of positive slope
-# (Barkhausen's third criterion). The dict holds frequency, gain, slope, ql
-# (-(w0/2) dphi/dw), falling, rising and crossings. A loop that cannot oscillate
-# fails with an error code ERRVO LOOP and one of NONE, RISING and BARKHAUSEN.
+# with the highest gain. Among the crossings where the gain exceeds 0 dB there must be
+# more of negative slope than of positive slope (Barkhausen's third criterion). A
+# crossing at or below 0 dB sustains no mode and is not counted. A loop without any
+# crossing above 0 dB has no carrier, and its f0 is still read. The dict holds
+# frequency, gain, slope, ql (-(w0/2) dphi/dw), falling and rising (the counted
+# crossings) and crossings (all of them). A loop that cannot oscillate fails with an
+# error code ERRVO LOOP and one of NONE, RISING and BARKHAUSEN.
 proc errvo::loop::oscillation {frequencies values} {
     variable turn
     set found [crossings $frequencies $values]
@@ -92,19 +95,23 @@ proc errvo::loop::oscillation {frequencies values} {
         return -code error -errorcode {ERRVO LOOP NONE} "the loop phase never crosses zero from $band"
     }
     set falling {}
+    set counted {falling 0 rising 0}
     foreach crossing $found {
-        if {[dict get $crossing direction] eq "falling"} {
+        set direction [dict get $crossing direction]
+        if {$direction eq "falling"} {
             lappend falling $crossing
         }
+        if {[dict get $crossing gain] > 0} {
+            dict incr counted $direction
+        }
     }
-    set rising [expr {[llength $found] - [llength $falling]}]
     if {![llength $falling]} {
         return -code error -errorcode {ERRVO LOOP RISING} \
-            "the loop phase crosses zero [Times $rising] from $band, never with negative slope"
+            "the loop phase crosses zero [Times [llength $found]] from $band, never with negative slope"
     }
-    if {[llength $falling] <= $rising} {
+    if {[dict get $counted rising] && [dict get $counted falling] <= [dict get $counted rising]} {
         return -code error -errorcode {ERRVO LOOP BARKHAUSEN} \
-            "Barkhausen's third criterion fails from $band: the phase crosses zero [Times [llength $falling]] with negative slope and [Times $rising] with positive slope"
+            "Barkhausen's third criterion fails from $band: above 0 dB the phase crosses zero [Times [dict get $counted falling]] with negative slope and [Times [dict get $counted rising]] with positive slope"
     }
 
     set best [lindex $falling 0]
@@ -116,7 +123,7 @@ proc errvo::loop::oscillation {frequencies values} {
     set f0 [dict get $best frequency]
     return [dict create frequency $f0 gain [dict get $best gain] slope [dict get $best slope] \
         ql [expr {-0.5 * $turn * $f0 * [dict get $best slope]}] \
-        falling [llength $falling] rising $rising crossings $found]
+        falling [dict get $counted falling] rising [dict get $counted rising] crossings $found]
 }
 
 proc errvo::loop::Times {count} {

@@ -290,101 +290,136 @@ proc errvo::netlist::elements {list cell} {
     return $result
 }
 
-# The loop of a cell broken at its coupling capacitor, found by connectivity: the
-# common-gate device is a transistor with one channel terminal on the tank net and
-# its gate on another net, its source is the other channel terminal, and the
-# coupling capacitor joins the tank net to that source. The capacitor's terminal on
-# the source moves to a new net, and the source net must carry the label given.
-# Options: -tank, -label, -capacitors and -transistors (model names), -name (the
-# opened cell, which the result adds after the cards) and -net (the new net).
-# Gives a dict of cards, cell, ports (the cell's, then the source and the new net),
-# source, net, capacitor and device.
-proc errvo::netlist::breakloop {list cell args} {
+# The loop of a cell broken at one terminal of one device, which is found by
+# connectivity and then checked against the label of the terminal's net. The rule
+# is a list of keys and values:
+#   models    the models of the devices that may be broken
+#   kind      what the messages call such a device
+#   pins      the device's terminals in node order
+#   swapped   two terminals that a netlist may give in either order, or none
+#   terminal  the terminal that moves to the new net
+#   label     the name that the terminal's net must carry
+#   on        terminals and the nets they sit on
+#   through   terminals and the model of an element that joins each to the terminal's net
+# Options: -name (the opened cell, which the result adds after the cards) and -net
+# (the new net). Gives a dict of cards, cell, ports (the cell's, then the labelled net
+# where it is no port, then the new net), label, net, device and terminal.
+proc errvo::netlist::breakloop {list cell rule args} {
     set options [dict create -name ${cell}_open -net break]
     foreach {option value} $args {
-        if {$option ni {-tank -label -capacitors -transistors -name -net}} {
+        if {$option ni {-name -net}} {
             error "unknown option $option of the loop break"
         }
         dict set options $option [string tolower $value]
     }
-    foreach option {-tank -label -capacitors -transistors} {
-        if {![dict exists $options $option]} {
-            error "the loop break needs $option"
+    if {[llength $rule] % 2} {
+        error "the loop break's rule '$rule' is no list of keys and values"
+    }
+    dict for {key value} $rule {
+        if {$key ni {models kind pins swapped terminal label on through}} {
+            error "the loop break's rule has an unknown key $key"
         }
     }
+    foreach key {models kind pins terminal label} {
+        if {![dict exists $rule $key] || [dict get $rule $key] eq ""} {
+            error "the loop break's rule needs $key"
+        }
+    }
+    set rule [dict merge {swapped {} on {} through {}} $rule]
+    dict with rule {}
+    set models [string tolower $models]
+    set pins [string tolower $pins]
+    set terminal [string tolower $terminal]
+    set label [string tolower $label]
+    foreach pin [concat $terminal $swapped [dict keys $on] [dict keys $through]] {
+        if {$pin ni $pins} {
+            error "the loop break names a terminal $pin, which is none of the $kind terminals [join $pins {, }]"
+        }
+    }
+    if {[llength $swapped] ni {0 2}} {
+        error "the loop break can swap two terminals, not '$swapped'"
+    }
+
     set cell [string tolower $cell]
-    set tank [dict get $options -tank]
     set net [dict get $options -net]
     set elements [elements $list $cell]
-    set nets {}
+    set ports [dict get [subcircuits $list] $cell]
+    set nets $ports
     foreach element $elements {
         lappend nets {*}[dict get $element nodes]
-    }
-    set ports [dict get [subcircuits $list] $cell]
-    lappend nets {*}$ports
-    if {$tank ni $nets} {
-        error "subcircuit $cell has no tank net $tank"
     }
     if {$net in $nets} {
         error "subcircuit $cell has a net $net already, so the loop break can't add it"
     }
 
-    # common-gate devices and their sources
-    set sources {}
-    foreach element $elements {
-        if {[dict get $element model] ni [dict get $options -transistors]} {
-            continue
-        }
-        lassign [dict get $element nodes] drain gate source
-        if {$gate eq $tank} {
-            continue
-        }
-        if {$source eq $tank && $drain ne $tank} {
-            lassign [list $source $drain] drain source
-        }
-        if {$drain eq $tank && $source ne $tank} {
-            dict lappend sources $source [dict get $element name]
-        }
-    }
-    if {![dict size $sources]} {
-        error "no transistor of $cell has a channel terminal on the tank net $tank and its gate on another net"
+    # the pin orders that a device's nodes may take
+    set orders [list $pins]
+    if {[llength $swapped]} {
+        lassign [lmap pin $swapped {lsearch -exact $pins $pin}] a b
+        lappend orders [lreplace [lreplace $pins $a $a [lindex $pins $b]] $b $b [lindex $pins $a]]
     }
 
-    # coupling capacitors from the tank to one of those sources
+    # devices that meet the rule, each with the node of its terminal
     set found {}
     foreach element $elements {
-        if {[dict get $element model] ni [dict get $options -capacitors]} {
+        if {[dict get $element model] ni $models || [llength [dict get $element nodes]] != [llength $pins]} {
             continue
         }
-        set terminals [lrange [dict get $element nodes] 0 1]
-        if {$tank ni $terminals} {
-            continue
-        }
-        set other [lindex $terminals [expr {[lindex $terminals 0] eq $tank}]]
-        if {[dict exists $sources $other]} {
-            lappend found [list $element $other]
+        foreach order $orders {
+            set at {}
+            foreach pin $order node [dict get $element nodes] {
+                dict set at $pin $node
+            }
+            set target [dict get $at $terminal]
+            set match 1
+            dict for {pin wanted} $on {
+                if {[dict get $at $pin] ne [string tolower $wanted]} {
+                    set match 0
+                }
+            }
+            dict for {pin model} $through {
+                set node [dict get $at $pin]
+                if {$node eq $target || ![Joined $elements $element [string tolower $model] $node $target]} {
+                    set match 0
+                }
+            }
+            if {$match} {
+                lappend found [list $element [lsearch -exact $order $terminal] $target]
+                break
+            }
         }
     }
-    set devices [join [concat {*}[dict values $sources]] ", "]
+    set place "$kind $terminal on $label"
     if {![llength $found]} {
-        error "no [join [dict get $options -capacitors] { or }] of $cell joins the tank net $tank to the source of a common-gate device ($devices), so the loop has no break point"
+        set conditions {}
+        dict for {pin wanted} $on {
+            lappend conditions "its $pin on $wanted"
+        }
+        dict for {pin model} $through {
+            lappend conditions "its $pin joined to its $terminal's net through an instance of $model"
+        }
+        set text "no [join $models { or }] of $cell"
+        if {[llength $conditions]} {
+            append text " has [join $conditions { and }]"
+        }
+        error "no $place in $cell: $text, so the loop has no break point"
     }
     if {[llength $found] > 1} {
-        set names [lmap pair $found {dict get [lindex $pair 0] name}]
-        error "[llength $found] capacitors of $cell ([join $names {, }]) join the tank net $tank to a common-gate source, so the break point is not one"
+        set names [lmap entry $found {dict get [lindex $entry 0] name}]
+        error "[llength $found] devices of $cell ([join $names {, }]) meet the rule of the $place, so the break point is not one"
     }
-    lassign [lindex $found 0] capacitor source
-    set device [lindex [dict get $sources $source] 0]
-    if {$source ne [dict get $options -label]} {
-        error "the break net of $cell between [dict get $capacitor name] and the source of $device is '$source', not the label '[dict get $options -label]'; the net needs that label"
+    lassign [lindex $found 0] device position target
+    set name [dict get $device name]
+    if {$target ne $label} {
+        error "the $terminal of $name in $cell is on net '$target', not on the labelled net $label; the net needs that label"
     }
 
-    # the opened cell: the capacitor's terminal on the source moves to the new net
-    set words [dict get $capacitor words]
-    set position [expr {1 + [lsearch -exact [dict get $capacitor nodes] $source]}]
+    # the opened cell: the device's terminal moves to the new net
+    set words [dict get $device words]
+    incr position
     set opened [dict get $options -name]
     set extra {}
-    foreach name [list $source $net] {
+    foreach name [list $label $net] {
         if {$name ni $ports} {
             lappend extra $name
         }
@@ -415,7 +450,7 @@ proc errvo::netlist::breakloop {list cell args} {
         if {!$inside} {
             continue
         }
-        if {$index == [dict get $capacitor card]} {
+        if {$index == [dict get $device card]} {
             set line [join [lreplace $words $position $position $net]]
         }
         lappend result [list $number $line]
@@ -423,6 +458,17 @@ proc errvo::netlist::breakloop {list cell args} {
             set inside 0
         }
     }
-    return [dict create cards $result cell $opened ports [concat $ports $extra] source $source net $net \
-        capacitor [dict get $capacitor name] device $device]
+    return [dict create cards $result cell $opened ports [concat $ports $extra] label $label net $net \
+        device [dict get $device name] terminal $terminal]
+}
+
+# Whether an element of the model, other than the device, has both nodes among its own.
+proc errvo::netlist::Joined {elements device model a b} {
+    foreach element $elements {
+        if {[dict get $element card] != [dict get $device card] && [dict get $element model] eq $model
+                && $a in [dict get $element nodes] && $b in [dict get $element nodes]} {
+            return 1
+        }
+    }
+    return 0
 }

@@ -13,9 +13,12 @@ package provide errvo::openloop 0.1
 namespace eval errvo::openloop {
     namespace export main designer deck locate measure report
 
-    # The ports simulate at z0 and the tool renormalises S to the reference impedance,
-    # which lies between floor and ceiling. The wide sweep is start to stop in points;
-    # the fine one spans f0 by span either way in fine points. Keep the DC blocks at
+    # The loop breaks at M1's gate, the gate of the NMOS whose source is on vss and
+    # whose drain reaches the gate's net through the spiral. The ports simulate at z0
+    # and the tool renormalises S to the reference impedance, which lies between floor
+    # and ceiling. The wide sweep is start to stop in points; the fine one spans f0 by
+    # span either way in fine points. The choke of 1 mH is 3 MOhm at 0.5 GHz, so it is
+    # open over the sweep and only holds the gate's DC level. Keep the DC blocks at
     # 1 uF: 1 F blocks spoil the matrix, and the phase of G then jumps by some 0.03
     # degrees from point to point, which puts 20 % of noise on the phase slope.
     variable settings {
@@ -25,10 +28,16 @@ namespace eval errvo::openloop {
         limits signoff/osc2g4.limits.toml
         configuration signoff/osc2g4.toml
         hint {signoff sim signoff/osc2g4.toml openloop --corner tt --schematic}
-        tank out
-        label source
-        capacitors cap_cmim
-        transistors {sg13_lv_nmos sg13_lv_pmos}
+        break {
+            models sg13_lv_nmos
+            kind NMOS
+            pins {drain gate source bulk}
+            swapped {drain source}
+            terminal gate
+            label outb
+            on {source vss}
+            through {drain inductor2}
+        }
         z0 50.0
         start 0.5e9
         stop 10e9
@@ -37,8 +46,8 @@ namespace eval errvo::openloop {
         fine 401
         floor 10.0
         ceiling 10e3
+        choke 1e-3
         block 1e-6
-        rbreak 1e9
     }
     variable usage "usage: errvo openloop \[--corner NAME\] \[--code 0-7\] \[--vtune VOLTS\] \[--netlist FILE\] \[--kit NAME\] \[--dir FOLDER\]"
 }
@@ -47,9 +56,7 @@ namespace eval errvo::openloop {
 # gives them.
 proc errvo::openloop::Break {circuit} {
     variable settings
-    return [errvo::netlist::breakloop [dict get $circuit cards] [dict get $settings cell] \
-        -tank [dict get $settings tank] -label [dict get $settings label] \
-        -capacitors [dict get $settings capacitors] -transistors [dict get $settings transistors]]
+    return [errvo::netlist::breakloop [dict get $circuit cards] [dict get $settings cell] [dict get $settings break]]
 }
 
 # The deck of one run: the testbench around the opened cell (or the closed one where
@@ -71,23 +78,33 @@ proc errvo::openloop::deck {circuit testbench opened levels sweep z0 title} {
     dict for {name element} [dict get $testbench elements] {
         lappend nets {*}[dict get $element nodes]
     }
-    set source loop_source
-    set free loop_break
-    foreach net [list $source $free] {
+    set input loop_input
+    set output loop_output
+    foreach net [list $input $output] {
         if {$net in $nets} {
             error "the testbench has a net $net already, which the open loop needs for its ports"
+        }
+    }
+    if {$opened ne ""} {
+        set label [dict get $opened label]
+        set count [llength [dict get $testbench elements $instance nodes]]
+        set added [lrange [dict get $opened ports] $count end]
+        if {[dict exists $testbench nodes $label]} {
+            set output [dict get $testbench nodes $label]
+            set wanted [list [dict get $opened net]]
+        } else {
+            set wanted [list $label [dict get $opened net]]
+        }
+        if {$added ne $wanted} {
+            error "the opened cell's ports end in '$added', not in '$wanted'"
         }
     }
     foreach card [dict get $testbench cards] {
         set line [lindex $card 1]
         if {$opened ne "" && [string tolower [lindex [errvo::netlist::words $line] 0]] eq $instance} {
             set words [errvo::netlist::words $line]
-            set count [llength [dict get $testbench elements $instance nodes]]
-            set added [lrange [dict get $opened ports] $count end]
-            if {$added ne [list [dict get $opened source] [dict get $opened net]]} {
-                error "the opened cell's ports end in '$added', not in its source and break nets"
-            }
-            set line [join [concat [lrange $words 0 $count] [list $source $free [dict get $opened cell]] \
+            set nodes [expr {[llength $added] == 2 ? [list $output $input] : [list $input]}]
+            set line [join [concat [lrange $words 0 $count] $nodes [list [dict get $opened cell]] \
                 [lrange $words [expr {$count + 2}] end]]]
         }
         lappend lines $line
@@ -101,12 +118,12 @@ proc errvo::openloop::deck {circuit testbench opened levels sweep z0 title} {
     }
     lappend lines ".param [join $values] ikick=0"
 
-    # ports through the bench's DC blocks; the break net needs a DC path of its own
+    # choke, and ports through the bench's DC blocks
     if {$opened ne ""} {
         set block [dict get $settings block]
-        lappend lines "Cport1 port1 $source $block" "Vport1 port1 0 dc 0 ac 1 portnum 1 z0 $z0" \
-            "Cport2 port2 $free $block" "Vport2 port2 0 dc 0 ac 1 portnum 2 z0 $z0" \
-            "Rbreak $free 0 [dict get $settings rbreak]"
+        lappend lines "Lchoke $output $input [dict get $settings choke]" \
+            "Cport1 port1 $input $block" "Vport1 port1 0 dc 0 ac 1 portnum 1 z0 $z0" \
+            "Cport2 port2 $output $block" "Vport2 port2 0 dc 0 ac 1 portnum 2 z0 $z0"
     }
 
     lappend lines .control op "let supply_current = -i($supply)" "print supply_current > op.txt"
@@ -145,9 +162,10 @@ proc errvo::openloop::locate {wide} {
 
 # The figures of one code and tune end from the wide sweep's oscillation and the fine
 # sweep, both simulated at reference z0: f0 (Hz), gm_db, dphi_dw (s) and ql from G,
-# z0 (the reference impedance) and rin, s21_gm_db and me_db at S21's own phase zero
-# f_s21, and k, b1 and d (|D|) at f0, all at the reference impedance. Where S21 has
-# no phase zero that the reading accepts, s21_message says why in place of its figures.
+# zin (|Z11| at f0) and z0 (the reference impedance, zin clipped), s21_gm_db and me_db
+# at S21's own phase zero f_s21, and k, b1 and d (|D|) at f0, all at the reference
+# impedance. Where S21 has no phase zero that the reading accepts, s21_message says
+# why in place of its figures.
 proc errvo::openloop::measure {oscillation wide fine z0} {
     variable settings
     set frequencies [dict get $fine frequency]
@@ -168,12 +186,13 @@ proc errvo::openloop::measure {oscillation wide fine z0} {
     set result [dict create f0 $f0 gm_db [dict get $best gain] dphi_dw $slope \
         ql [expr {-4.0 * atan(1.0) * $f0 * $slope}]]
 
-    # reference impedance: the amplifier's input resistance at f0, with port 2 open
+    # reference impedance: the magnitude of the amplifier's input impedance at f0, with
+    # port 2 open, since a gate's is nearly a pure capacitance
     set z [errvo::twoport::s2z [errvo::loop::sample $frequencies [dict get $fine s] $f0] $z0]
-    set resistance [errvo::complex::real [lindex $z 0]]
-    set reference [expr {min(max($resistance, [dict get $settings floor]), [dict get $settings ceiling])}]
+    set magnitude [errvo::complex::magnitude [lindex $z 0]]
+    set reference [expr {min(max($magnitude, [dict get $settings floor]), [dict get $settings ceiling])}]
     dict set result z0 $reference
-    dict set result rin $resistance
+    dict set result zin $magnitude
     set renormalised [lmap s [dict get $fine s] {errvo::twoport::renormalise $s $z0 $reference}]
 
     set at [errvo::loop::sample $frequencies $renormalised $f0]
@@ -441,6 +460,6 @@ proc errvo::openloop::designer {root arguments} {
         [errvo::bench::figure b1 $b1 %.4g] \
         [errvo::bench::figure d $d %.4g] \
         [errvo::bench::figure z0_ohm $z0 %.1f] \
-        [errvo::bench::figure rin_ohm $rin %.1f] \
+        [errvo::bench::figure zin_ohm $zin %.1f] \
         [errvo::bench::figure idd_ua [expr {$current * 1e6}] %.2f]]] \n]
 }

@@ -12,9 +12,12 @@ namespace eval errvo::tune {
     namespace export main deck report
 
     # The run is counted in steps: 50 ns at a maximum step of stop/steps leaves
-    # room for the few extra steps that the kick's edges force, within 15000.
+    # room for the few extra steps that the kick's edges force, within 15000. The
+    # swing row reads the output, and the complement's swing is printed beside it.
     variable settings {
         cell osc2g4
+        output out
+        complement outb
         testbench build/netlist/tb_osc2g4.spice
         hint {signoff sim signoff/osc2g4.toml tune --corner tt --schematic}
         stop 50e-9
@@ -87,6 +90,7 @@ proc errvo::tune::main {root arguments} {
 # The nets and the source that the bench reads, after the roles of the testbench's
 # lines are checked.
 proc errvo::tune::Probes {testbench circuit} {
+    variable settings
     dict for {name element} [dict get $testbench elements] {
         set model [dict get $element model]
         if {$model ne "" && ![dict exists $circuit subcircuits $model]} {
@@ -97,8 +101,17 @@ proc errvo::tune::Probes {testbench circuit} {
     foreach pin {b0 b1 b2 vtune} {
         errvo::testbench::source $testbench $pin $pin
     }
-    errvo::testbench::feeds $testbench out ikick
-    return [dict create supply $supply out [dict get $testbench nodes out]]
+    errvo::testbench::feeds $testbench [dict get $settings output] ikick
+    return [dict create supply $supply output [Net $testbench output] complement [Net $testbench complement]]
+}
+
+proc errvo::tune::Net {testbench role} {
+    variable settings
+    set port [dict get $settings $role]
+    if {![dict exists $testbench nodes $port]} {
+        error "the cell has no port $port, which the tune bench reads"
+    }
+    return [dict get $testbench nodes $port]
 }
 
 # The deck of one run. Code bit k sets bk to vdd, and tune end 1 sets vtune to vdd.
@@ -124,7 +137,7 @@ proc errvo::tune::deck {circuit testbench probes code end ikick} {
     # closed-loop transient after the kick
     set stop [dict get $settings stop]
     set step [format %.6g [expr {$stop / [dict get $settings steps]}]]
-    set vectors "v([dict get $probes out]) i([dict get $probes supply])"
+    set vectors "v([dict get $probes output]) v([dict get $probes complement]) i([dict get $probes supply])"
     lappend lines ".save $vectors" ".tran $step $stop 0 $step" \
         .control run "wrdata tran.dat $vectors" .endc .end
     return [join $lines \n]\n
@@ -132,25 +145,30 @@ proc errvo::tune::deck {circuit testbench probes code end ikick} {
 
 proc errvo::tune::Measure {name folder} {
     variable settings
-    lassign [errvo::wrdata::load [file join $folder tran.dat] 2] time out current
-    set found [errvo::wave::oscillation $time $out -cycles [dict get $settings cycles] \
+    lassign [errvo::wrdata::load [file join $folder tran.dat] 3] time output complement current
+    set found [errvo::wave::oscillation $time $output -cycles [dict get $settings cycles] \
         -from [dict get $settings from] -floor [dict get $settings floor] -tolerance [dict get $settings tolerance]]
     # A growing swing may still settle anywhere, so the run decides nothing. A decaying
     # one is taken as no oscillation: its swing is an upper bound and it gets no frequency.
     if {[dict get $found state] eq "growing"} {
         error "run $name has not settled: [dict get $found reason]; see $folder"
     }
-    dict set found current [expr {-[errvo::wave::mean $time $current [dict get $found from] [dict get $found to]]}]
+    set from [dict get $found from]
+    set to [dict get $found to]
+    dict set found swing_complement [errvo::wave::swing $time $complement $from $to]
+    dict set found current [expr {-[errvo::wave::mean $time $current $from $to]}]
     return $found
 }
 
-# The figure lines: frequency, swing and supply current of each run, then the
-# rows'. A run that does not oscillate has its swing and current but no frequency,
-# and its code then has no range.
+# The figure lines: frequency, swing of the output and its complement and supply
+# current of each run, then the rows'. A run that does not oscillate has its swings
+# and current but no frequency, and its code then has no range.
 proc errvo::tune::report {results} {
     variable settings
+    set complement [dict get $settings complement]
     set lines {}
     set swings {}
+    set complements {}
     set currents {}
     set ranges {}
     for {set code 0} {$code < 8} {incr code} {
@@ -164,10 +182,13 @@ proc errvo::tune::report {results} {
                 lappend reached $megahertz
             }
             set swing [expr {[dict get $found swing] * 1e3}]
+            set other [expr {[dict get $found swing_complement] * 1e3}]
             set current [expr {[dict get $found current] * 1e6}]
             lappend lines [errvo::bench::figure swing_${name}_mv $swing %.2f]
+            lappend lines [errvo::bench::figure swing_${complement}_${name}_mv $other %.2f]
             lappend lines [errvo::bench::figure idd_${name}_ua $current %.2f]
             lappend swings $swing
+            lappend complements $other
             lappend currents $current
         }
         if {[llength $reached]} {
@@ -177,6 +198,7 @@ proc errvo::tune::report {results} {
     set margin [errvo::coverage::margin $ranges [dict get $settings low] [dict get $settings high]]
     lappend lines [errvo::bench::figure cover_margin_mhz $margin %.3f]
     lappend lines [errvo::bench::figure swing_min_mv [tcl::mathfunc::min {*}$swings] %.2f]
+    lappend lines [errvo::bench::figure swing_${complement}_min_mv [tcl::mathfunc::min {*}$complements] %.2f]
     lappend lines [errvo::bench::figure idd_max_ua [tcl::mathfunc::max {*}$currents] %.2f]
     return $lines
 }
