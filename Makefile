@@ -36,7 +36,7 @@ extracted: build
 	  for bench in tune openloop; do \
 	    tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
 	      > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
-	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|idd_max_ua|gm_min_db) ' build/extracted/$$bench.$$corner.txt) ; \
+	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db) ' build/extracted/$$bench.$$corner.txt) ; \
 	  done ; \
 	done
 
@@ -69,61 +69,91 @@ $(EXTRACTED): $(GDS) build/netlist/osc2g4.spice layout/extract.py $(KPEX)
 	$(VENV)/bin/python layout/extract.py run --gds $(GDS) --cell osc2g4 --schematic build/netlist/osc2g4.spice \
 	    --work build/extract/run --out $@
 
-# hand check of the first cut: the loop opened at C2's source-side terminal, and a kick
+# hand check of the loop at tt, code 3, vtune 0.6 V: the open loop broken at M1's gate, a kick,
+# the resonator alone with M1 and MP as their small-signal elements, and the spiral
+HANDCHECK ?= build/handcheck
 handcheck: build/netlist/osc2g4.spice build/netlist/tb_osc2g4.spice
-	@mkdir -p build/handcheck
-	sed -e 's/^\.subckt osc2g4 .*/& source break/' -e 's/^\.subckt osc2g4 /.subckt osc2g4_open /' \
-	    -e 's/^XC2 out source /XC2 out break /' build/netlist/osc2g4.spice > build/handcheck/osc2g4_open.spice
-	@grep -q '^XC2 out break ' build/handcheck/osc2g4_open.spice
-	cp spice/handcheck/openloop.sp spice/handcheck/kick.sp spice/handcheck/spiral.sp build/handcheck/
-	sed -n 's/^XL1 vdd out vss /XL1 0 out 0 /p' build/netlist/osc2g4.spice > build/handcheck/spiral_instance.spice
-	sed -n 's/^XL1 vdd out vss /XS series meter 0 /p' build/netlist/osc2g4.spice >> build/handcheck/spiral_instance.spice
-	@grep -q '^XL1 0 out 0 inductor2 ' build/handcheck/spiral_instance.spice
-	@grep -q '^XS series meter 0 inductor2 ' build/handcheck/spiral_instance.spice
-	sed -e '$$a set num_threads=1' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > build/handcheck/.spiceinit
-	cd build/handcheck && ngspice -b openloop.sp > openloop.log 2>&1 && grep -E '^(idd_ua|m1_ua|m4_ua|m1_gs_ms|out_v|bias_v|source_v|m1_source_ff|m3_drain_ff|f0_hz|gm_db|crossings)' openloop.log
+	@mkdir -p $(HANDCHECK)
+	sed -e 's/^\.subckt osc2g4 .*/& gate/' -e 's/^\.subckt osc2g4 /.subckt osc2g4_open /' \
+	    -e 's/^XM1 out outb vss /XM1 out gate vss /' build/netlist/osc2g4.spice > $(HANDCHECK)/osc2g4_open.spice
+	@grep -q '^XM1 out gate vss ' $(HANDCHECK)/osc2g4_open.spice
+	sed -e 's/^XM1 out outb /XM1 m1_drain outb /' -e '/^XM1 /a Vmeter out m1_drain 0' build/netlist/osc2g4.spice \
+	    > $(HANDCHECK)/metered_cell.spice
+	@grep -q '^Vmeter out m1_drain 0' $(HANDCHECK)/metered_cell.spice
+	sed -e '/^XM1 /d' -e '/^XMP /d' -e 's/^\.subckt osc2g4 /.subckt osc2g4_resonator /' build/netlist/osc2g4.spice \
+	    > $(HANDCHECK)/resonator_cell.spice
+	@! grep -qE '^XM(1|P) ' $(HANDCHECK)/resonator_cell.spice
+	cp spice/handcheck/openloop.sp spice/handcheck/kick.sp spice/handcheck/resonator.sp spice/handcheck/linear.sp \
+	    spice/handcheck/spiral.sp spice/spiral.lib build/netlist/tb_osc2g4.spice $(HANDCHECK)/
+	sed -n 's/^XL1 out outb vss /XL1 0 out 0 /p' build/netlist/osc2g4.spice > $(HANDCHECK)/spiral_instance.spice
+	sed -n 's/^XL1 out outb vss /XD across_a across_b 0 /p' build/netlist/osc2g4.spice >> $(HANDCHECK)/spiral_instance.spice
+	sed -n 's/^XL1 out outb vss /XS series meter 0 /p' build/netlist/osc2g4.spice >> $(HANDCHECK)/spiral_instance.spice
+	@test $$(grep -c ' inductor2 ' $(HANDCHECK)/spiral_instance.spice) = 3
+	sed -e '$$a set num_threads=1' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(HANDCHECK)/.spiceinit
+	cd $(HANDCHECK) && ngspice -b openloop.sp > openloop.log 2>&1 \
+	    && grep -E '^(idd_ua|m1_ua|mr_ua|out_v|m1_gm_ms|m1_cgd_ff|f0_hz|gm_db) ' openloop.log
 	sed -e 's/mos_tt/mos_ss/; s/res_typ/res_wcs/; s/cap_typ/cap_wcs/; s/ at tt,/ at ss_hot,/' -e '/^\.param vdd/i .temp 85' \
-	    build/handcheck/openloop.sp > build/handcheck/openloop_ss_hot.sp
-	@grep -q '^\.temp 85' build/handcheck/openloop_ss_hot.sp
-	cd build/handcheck && ngspice -b openloop_ss_hot.sp > openloop_ss_hot.log 2>&1 && grep -E '^(idd_ua|m1_ua|m4_ua|m1_gs_ms|f0_hz|gm_db)' openloop_ss_hot.log
-	cd build/handcheck && ngspice -b kick.sp > kick.log 2>&1 && grep -E '^(early_peak_mv|late_peak_mv|growth_db|dc_idd_ua|late_idd_ua|f_mhz)' kick.log
-	cd build/handcheck && ngspice -b spiral.sp > spiral.log 2>&1 && grep -E '^(spiral_temp|rdc_ohm|l_series_nh|r_series_ohm|q|l_nh|rp_ohm|band_edge_hz|low_l_nh|tm2_delta_um|r1_l_nh|r1_rdc_ohm) ' spiral.log
+	    -e 's/> devices.spice/> devices_ss_hot.spice/; s/>> devices.spice/>> devices_ss_hot.spice/' \
+	    $(HANDCHECK)/openloop.sp > $(HANDCHECK)/openloop_ss_hot.sp
+	@grep -q '^\.temp 85' $(HANDCHECK)/openloop_ss_hot.sp
+	cd $(HANDCHECK) && ngspice -b openloop_ss_hot.sp > openloop_ss_hot.log 2>&1 \
+	    && grep -E '^(idd_ua|m1_ua|mr_ua|m1_gm_ms|f0_hz|gm_db) ' openloop_ss_hot.log
+	cd $(HANDCHECK) && ngspice -b kick.sp > kick.log 2>&1 \
+	    && grep -E '^(early_peak_mv|late_peak_mv|late_outb_peak_mv|growth_db|dc_idd_ua|late_idd_ua|f_mhz|i1_ua|m1_mean_ua) ' kick.log
+	cd $(HANDCHECK) && ngspice -b resonator.sp > resonator.log 2>&1 \
+	    && grep -E '^(f_tank|rp_ohm|gm|x|n|ideal_db|swing_hand_mv) ' resonator.log
+	cd $(HANDCHECK) && ngspice -b linear.sp > linear.log 2>&1 \
+	    && grep -E '^(f_with|g_with_db|f_without|g_without_db|ideal_db|cgd_term_db|hand_db) ' linear.log
+	cd $(HANDCHECK) && ngspice -b spiral.sp > spiral.log 2>&1 \
+	    && grep -E '^(spiral_temp|rdc_ohm|l_series_nh|r_series_ohm|q|l_nh|rp_ohm|q_across|l_across_nh|rp_across_ohm|band_edge_hz|low_l_nh|tm2_delta_um|r1_l_nh|r1_rdc_ohm) ' spiral.log
 
-# second review, case 1: the varactor gate as drawn, and held at vtune as leakage would hold it without RV
+# tuning curves, the second review's cases (S1: the varactor gates held at vtune as leakage would hold
+# them without RVD and RVG; S3: the spiral without its temperature coefficients), and the spiral
+# geometries, fingers and wiring of the notes
+REVIEW = build/review
 review: build/netlist/tb_osc2g4.spice $(EXTRACTED) handcheck
-	@mkdir -p build/review/drawn build/review/leak
-	cp build/netlist/tb_osc2g4.spice build/review/drawn/tb.spice
-	sed -e 's/^XRV vargate vdd vss rppd .*/RV vargate vtune 1G/' build/netlist/tb_osc2g4.spice > build/review/leak/tb.spice
-	@grep -q '^RV vargate vtune 1G' build/review/leak/tb.spice
+	@mkdir -p $(REVIEW)/drawn $(REVIEW)/leak
+	cp build/netlist/tb_osc2g4.spice $(REVIEW)/drawn/tb.spice
+	sed -e 's/^XRVD vdd varactor_d vss rppd .*/RVD varactor_d vtune 1G/' -e 's/^XRVG vdd varactor_g vss rppd .*/RVG varactor_g vtune 1G/' \
+	    build/netlist/tb_osc2g4.spice > $(REVIEW)/leak/tb.spice
+	@test $$(grep -c '^RV[DG] varactor_[dg] vtune 1G' $(REVIEW)/leak/tb.spice) = 2
+	cp spice/review/tuning.sp $(HANDCHECK)/.spiceinit $(REVIEW)/drawn/
+	cd $(REVIEW)/drawn && ngspice -b tuning.sp > tuning.log 2>&1
+	grep '^tuning ' $(REVIEW)/drawn/tuning.log
+	@test $$(grep -c '^tuning .* f_mhz [0-9]' $(REVIEW)/drawn/tuning.log) = 21
 	for run in drawn leak; do \
-	  cp spice/review/varactor_gate.sp build/review/$$run/ ; \
-	  sed -e '$$a set num_threads=1' $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > build/review/$$run/.spiceinit ; \
-	  (cd build/review/$$run && ngspice -b varactor_gate.sp > varactor_gate.log 2>&1) || exit 1 ; \
-	  echo "$$run:" $$(grep -E '^(tune_end|f_mhz)' build/review/$$run/varactor_gate.log) ; \
+	  cp spice/review/varactor_gate.sp $(HANDCHECK)/.spiceinit $(REVIEW)/$$run/ ; \
+	  (cd $(REVIEW)/$$run && ngspice -b varactor_gate.sp > varactor_gate.log 2>&1) || exit 1 ; \
+	  echo "$$run:" $$(grep -E '^(tune_end|f_mhz)' $(REVIEW)/$$run/varactor_gate.log) ; \
 	done
-	@mkdir -p build/review/hot build/review/fixed
-	cp spice/spiral.lib build/review/hot/
-	sed -e 's/ tc1={[^}]*}//; s/ tc2={[^}]*}//' spice/spiral.lib > build/review/fixed/spiral.lib
-	@! grep -q 'tc1=' build/review/fixed/spiral.lib
+	@mkdir -p $(REVIEW)/hot $(REVIEW)/fixed
+	cp spice/spiral.lib $(REVIEW)/hot/
+	sed -e 's/ tc1={[^}]*}//; s/ tc2={[^}]*}//' spice/spiral.lib > $(REVIEW)/fixed/spiral.lib
+	@! grep -q 'tc1=' $(REVIEW)/fixed/spiral.lib
 	for run in hot fixed; do \
-	  cp spice/review/spiral_hot.sp build/review/$$run/ ; \
-	  cp build/handcheck/.spiceinit build/review/$$run/ ; \
-	  (cd build/review/$$run && ngspice -b spiral_hot.sp > spiral_hot.log 2>&1) || exit 1 ; \
-	  echo "$$run:" $$(grep -E '^(f0_hz|gm_db)' build/review/$$run/spiral_hot.log) ; \
+	  cp spice/review/spiral_hot.sp $(HANDCHECK)/.spiceinit $(REVIEW)/$$run/ ; \
+	  (cd $(REVIEW)/$$run && ngspice -b spiral_hot.sp > spiral_hot.log 2>&1) || exit 1 ; \
+	  echo "$$run:" $$(grep -E '^(f0_hz|gm_db)' $(REVIEW)/$$run/spiral_hot.log) ; \
 	done
-	@mkdir -p build/review/geometries build/review/fingers
-	cp spice/review/spiral_geometries.sp build/handcheck/.spiceinit build/review/geometries/
-	cd build/review/geometries && ngspice -b spiral_geometries.sp > spiral_geometries.log 2>&1
-	grep '^geometry ' build/review/geometries/spiral_geometries.log \
+	@mkdir -p $(REVIEW)/geometries $(REVIEW)/fingers
+	cp spice/review/spiral_geometries.sp $(HANDCHECK)/.spiceinit $(REVIEW)/geometries/
+	cd $(REVIEW)/geometries && ngspice -b spiral_geometries.sp > spiral_geometries.log 2>&1
+	grep '^geometry ' $(REVIEW)/geometries/spiral_geometries.log \
 	    | awk '$$11 >= $$13 && $$9 >= 8 && $$9 <= 12 && $$7 > best { best = $$7; line = $$0 } END { if (line == "") exit 1; print "best between 8 and 12 nH:", line }'
-	cp spice/review/fingers.sp build/handcheck/.spiceinit build/review/fingers/
-	grep -E '^X\S+ (out bias source|source bias out) sub! sg13_lv_nmos ' build/extract/run/kpex/osc2g4__osc2g4/osc2g4_k25d_pex_netlist.spice \
-	    | sed -e 's/ sub! / 0 /' -e 's/ out / apart /' > build/review/fingers/fingers.spice
-	grep -E '^X\S+ out bias source vss sg13_lv_nmos ' $(EXTRACTED) \
-	    | sed -e 's/^X\S*/Xmerged/' -e 's/ out / merged /' -e 's/ vss / 0 /' >> build/review/fingers/fingers.spice
-	@test $$(grep -c ' apart ' build/review/fingers/fingers.spice) = $$(sed -n 's/^m1_ng //p' $(SIZES))
-	@test $$(grep -c '^Xmerged ' build/review/fingers/fingers.spice) = 1
-	cd build/review/fingers && ngspice -b fingers.sp > fingers.log 2>&1 && grep -E '^(apart_ff|merged_ff|difference_ff) ' fingers.log
+	@mkdir -p $(REVIEW)/across
+	cp spice/review/spiral_across.sp $(HANDCHECK)/.spiceinit $(REVIEW)/across/
+	cd $(REVIEW)/across && ngspice -b spiral_across.sp > spiral_across.log 2>&1
+	grep '^across ' $(REVIEW)/across/spiral_across.log \
+	    | awk '$$7 >= $$15 && $$17 <= 340 { for (b = 14; b <= 18; b++) if ($$11 <= b && $$13 > best[b]) { best[b] = $$13; line[b] = $$0 } } \
+	        END { for (b = 14; b <= 18; b++) { if (line[b] == "") exit 1; print "best up to " b " nH:", line[b] } }'
+	cp spice/review/fingers.sp $(HANDCHECK)/.spiceinit $(REVIEW)/fingers/
+	grep -E '^X\S+ (out outb vss|vss outb out) sub! sg13_lv_nmos ' build/extract/run/kpex/osc2g4__osc2g4/osc2g4_k25d_pex_netlist.spice \
+	    | sed -e 's/ sub! / 0 /' -e 's/ out / apart /' -e 's/ vss / 0 /' -e 's/ outb / gate /' > $(REVIEW)/fingers/fingers.spice
+	grep -E '^X\S+ out outb vss vss sg13_lv_nmos ' $(EXTRACTED) \
+	    | sed -e 's/^X\S*/Xmerged/' -e 's/ out / merged /' -e 's/ outb / gate /' -e 's/ vss vss / 0 0 /' >> $(REVIEW)/fingers/fingers.spice
+	@test $$(grep -c ' apart ' $(REVIEW)/fingers/fingers.spice) = $$(sed -n 's/^m1_ng //p' $(SIZES))
+	@test $$(grep -c '^Xmerged ' $(REVIEW)/fingers/fingers.spice) = 1
+	cd $(REVIEW)/fingers && ngspice -b fingers.sp > fingers.log 2>&1 && grep -E '^(apart_ff|merged_ff|difference_ff) ' fingers.log
 	awk '/^C/ { total[$$2] += $$4; total[$$3] += $$4 } END { for (net in total) printf "wiring %s %.1f fF\n", net, total[net] * 1e15 }' $(EXTRACTED) | sort
 
 clean:

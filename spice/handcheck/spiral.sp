@@ -1,13 +1,16 @@
-spiral of osc2g4 alone: series branch, one port, seen from the tank
-.include ../../spice/spiral.lib
+spiral of osc2g4 alone: series branch, one port, and across its two ends as the tank uses it
+.include spiral.lib
 .include spiral_instance.spice
 
 * series branch, LB shorted to ground through a meter; the underpass capacitance is taken off
 Vdrive series 0 dc 1 ac 1
 Vmeter meter 0 dc 0
 
-* one port with LA and the substrate grounded, as the tank uses it
+* one port with LA and the substrate grounded
 Idrive 0 out dc 0 ac 1
+
+* across both ends with the substrate grounded, as the floating spiral sits in the tank
+Iacross across_b across_a dc 0 ac 1
 
 * design review R1: 8 turns, w = 6 um, s = 2.1 um, d = 150 um
 Vwide wide 0 dc 1 ac 1
@@ -30,7 +33,11 @@ foreach temperature -20 27 85
   let q = imag(z)/real(z)
   let l_nh = imag(z)/(2*pi*2.44e9)*1e9
   let rp_ohm = (real(z)^2 + imag(z)^2)/real(z)
-  print l_series_nh r_series_ohm q l_nh rp_ohm
+  let z_across = v(across_a) - v(across_b)
+  let q_across = imag(z_across)/real(z_across)
+  let l_across_nh = imag(z_across)/(2*pi*2.44e9)*1e9
+  let rp_across_ohm = (real(z_across)^2 + imag(z_across)^2)/real(z_across)
+  print l_series_nh r_series_ohm q l_nh rp_ohm q_across l_across_nh rp_across_ohm
 end
 
 option temp = 27

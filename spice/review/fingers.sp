@@ -1,14 +1,13 @@
 drain capacitance of M1 at its tt operating point, fingers apart and merged
 .lib cornerMOSlv.lib mos_tt
 .include fingers.spice
-* the tt operating point at code 2, vtune 0.6 V, as make handcheck prints it
-.param vd=1.198 vg=0.832 vs=0.439
+* the tt operating point at code 3, vtune 0.6 V, as make handcheck prints it
+.param vd=0.429
 
-* each drain gets its own AC drive; gate and source are AC grounds
+* each drain gets its own AC drive; the gate sits on the drain's DC level at AC ground
 Vapart apart 0 dc {vd} ac 1
 Vmerged merged 0 dc {vd} ac 1
-Vgate bias 0 {vg}
-Vsource source 0 {vs}
+Vgate gate 0 {vd}
 
 .control
 ac lin 1 2.44e9 2.44e9

@@ -13,12 +13,13 @@ Vb1 b1 0 1.2
 Vb2 b2 0 1.2
 Vtune vtune 0 0
 Cload out 0 50f
-x1 vdd vss b0 b1 b2 vtune out source break osc2g4_open
-Cblock1 port1 source 1
+Cloadb outb 0 50f
+x1 vdd vss b0 b1 b2 vtune out outb gate osc2g4_open
+Lchoke gate outb 1m
+Cblock1 port1 gate 1u
 V1 port1 0 dc 0 ac 1 portnum 1 z0 50
-Cblock2 port2 break 1
+Cblock2 port2 outb 1u
 V2 port2 0 dc 0 ac 1 portnum 2 z0 50
-Rbreak break 0 1G
 .control
 sp lin 1901 0.5e9 10e9
 let g = (s_2_1 - s_1_2)/(1 - s_1_1*s_2_2 + s_2_1*s_1_2 - 2*s_1_2)

@@ -9,9 +9,9 @@ varactor tuning at both ends of vtune, tt, code 3
 foreach end 0 1.2
   alterparam vtune = $end
   reset
-  tran 3.4p 40n 0 3.4p
-  meas tran t1 when v(out)=1.2 rise=60
-  meas tran t2 when v(out)=1.2 rise=80
+  tran 5p 40n 0 5p
+  meas tran t1 when v(out)=v(outb) rise=60
+  meas tran t2 when v(out)=v(outb) rise=80
   let f_mhz = 20/(t2 - t1)/1e6
   echo tune_end $end
   print f_mhz
