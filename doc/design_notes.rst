@@ -1,24 +1,46 @@
 osc2g4 design notes
 ===================
 
-The first cut
--------------
+The circuit
+-----------
 
-osc2g4 is a common-gate LC oscillator. The spiral L1 runs from vdd to the tank node
-``out``, where the bank, the varactor branch and the 50 fF mixer load sit. The
-cap_cmim C2 couples the tank into the source of the sustaining device M1, and CS
-holds that source to ground, so C2 and CS form a capacitive tap. M1's gate sits on the
-node ``bias``, bypassed by CB. The tail M3 mirrors the reference M4 at 20 to 1, and
-the rppd string R1 and R2 from vdd feeds M4 and sets ``bias`` on its way. The bank has
-three binary cap_cmim units, each switched to ground by an sg13_lv_nmos. The varactor
-MV is an sg13_lv_pmos with drain, source and bulk on vtune, coupled to the tank through
-CV and biased from vdd through the rppd RV.
+osc2g4 is a common-source LC oscillator, the Pierce circuit. The sustaining device M1,
+an sg13_lv_nmos, has its source on vss. The spiral L1 floats between M1's drain, the
+node ``out``, and its gate, the node ``outb``. The cap_cmim C1 holds outb to vss and C2
+holds out to vss, so L1 resonates with C1 and C2 in series, and M1 is coupled to the
+resonator by the capacitive tap at each end. At the tank mode out and outb swing in
+antiphase in the ratio of the capacitances at their nodes, and the inverting stage
+closes the loop at zero phase.
+
+The sg13_lv_pmos MP feeds out from vdd and mirrors the diode MR at 40 to 1. The rppd RR
+sets the reference current of about 8 uA from the diode's node ``pbias``, and the
+cap_cmim CB bypasses pbias to vdd. M1 is diode-connected at DC through L1, so out and
+outb sit at one gate-source voltage, and M1 takes all of MP's current because its gate
+draws none.
+
+The three binary bank units and the varactor pair sit across the spiral. A bank unit
+k is a cap_cmim CKkD from out, the switch MKk, and a cap_cmim CKkG to outb. The rppd
+RKkD and RKkG hold the switch's two inner nodes at vss, so a 1.2 V gate on bk turns
+it fully on. The varactor is the anti-series pair MVD and MVG of sg13_lv_pmos, whose
+drains, sources and wells join on the node ``varactor_well`` that the rppd RT feeds
+from vtune. Their gates couple to out and outb through the cap_cmim blocks CVD and
+CVG, and the rppd RVD and RVG hold them at vdd. Each device therefore sees
+vdd - vtune, from accumulation at vtune = 0 to depletion at 1.2 V, and the frequency
+rises with vtune.
 
 Every size lives in layout/osc2g4.sizes, which the schematic (through xschem/xschemrc)
-and the layout both read. The first cut was sized by hand with the numbers below, and
-then recentred once on the extracted layout (C2, the bank unit and the spiral's inner
-diameter, see Extraction). Meeting every row is later work, and the rows that the
-first cut misses stand in signoff/pending with their figures.
+and the layout both read. The sizes started from the feasibility run of the plan's
+second review, and were then set on the extracted netlist (see Sizes tried on the
+extracted netlist).
+
+=======  ==========================================================
+pin      use
+=======  ==========================================================
+out      M1's drain, the oscillator output to the mixer (50 fF)
+outb     M1's gate, the antiphase output (50 fF)
+vtune    varactor control, 0 to 1.2 V
+b0..b2   bank code, b2 the most significant bit
+=======  ==========================================================
 
 Spiral model
 ------------
@@ -112,9 +134,9 @@ frequency both equal the expression at 2.44 GHz. The branch's reactance at 2.44 
 is taken off the series inductor, so the inductance at 2.44 GHz is the Wheeler value.
 The spiral deck of ``make handcheck`` reads the series branch at the band's edges and
 at 1 MHz. Over 2.28 to 2.62 GHz the inductance stays within 0.3 % of its value at
-2.44 GHz, and the series resistance runs from 12.47 to 12.95 Ohm around 12.71 Ohm.
-Towards DC the resistance falls to the drawn DC value and the inductance rises 5.8 %
-above the Wheeler value, to 10.73 nH at 1 MHz, which only the supply feed sees.
+2.44 GHz, and the series resistance runs from 16.07 to 16.70 Ohm around 16.38 Ohm.
+Towards DC the resistance falls to the drawn DC value and the inductance rises 5.0 %
+above the Wheeler value, to 16.18 nH at 1 MHz, which only the bias path sees.
 
 Temperature
 ~~~~~~~~~~~
@@ -158,202 +180,258 @@ The chosen spiral
 
 The spiral deck of ``make handcheck`` prints these figures. It runs the series branch
 for L and R, with LB shorted through a meter and the underpass capacitance taken off,
-and the one port for Q, with LA and the substrate grounded as the tank uses it.
-tests/spiral.test holds the same runs to hand values of the equations.
+the one port with LA and the substrate grounded, and the spiral across both ends with
+the substrate grounded, as the floating spiral sits in the tank. tests/spiral.test
+holds the series and one-port runs to hand values of the equations.
 
 ==============================  ===========  ===========  ===========
 quantity                        -20 C        27 C         85 C
 ==============================  ===========  ===========  ===========
-L at 2.44 GHz                                10.14 nH
-DC resistance                   5.78 Ohm     6.85 Ohm     8.18 Ohm
-series R at 2.44 GHz            11.19 Ohm    12.71 Ohm    14.53 Ohm
-Q at 2.44 GHz                   8.82         8.06         7.30
+L at 2.44 GHz                                15.41 nH
+DC resistance                   7.27 Ohm     8.67 Ohm     10.39 Ohm
+series R at 2.44 GHz            14.40 Ohm    16.38 Ohm    18.76 Ohm
+Q at 2.44 GHz, one port         6.89         6.44         5.98
+Q at 2.44 GHz, across           9.80         8.97         8.15
+L across                        17.01 nH     17.00 nH     16.98 nH
+Rp across                       2.58 kOhm    2.37 kOhm    2.15 kOhm
 ==============================  ===========  ===========  ===========
 
-The geometry is w = 8 um, s = 2.1 um, d = 143.5 um and 6 turns, with an outer diameter
-of 260.6 um. With an average diameter of 202.1 um and a fill ratio of 0.290, the
-current-sheet expression gives 10.19 nH by hand. Seen from the tank, with the shunt
-capacitance included, the same deck reads 11.01 nH and a parallel resistance of
-1.38 kOhm at 27 C and 1.25 kOhm at 85 C.
+The geometry is w = 8 um, s = 2.1 um, d = 210 um and 6 turns, with an outer diameter
+of 327.1 um. With an average diameter of 268.6 um and a fill ratio of 0.218, the
+current-sheet expression gives 15.34 nH by hand, 0.4 % below the Wheeler value.
 
-``make review`` runs the model over spirals of 300 um outer diameter with 3 to 8 turns
-and widths of 4 to 16 um, and leaves out those whose inner diameter the PCell would
-raise. The best one-port Q between 8 and 12 nH is 8.6, for 5 turns of 10 um and
-10.1 nH. None reaches the Q near 12 that the plan first assumed.
+The feasibility run of the plan's second review used w = 12 um and d = 140 um. The
+PCell cannot draw that spiral. It raises d to its least inner diameter of 176.26 um,
+and the model does the same, so that run simulated a coil of 401 um whose fill
+marker breaks the kit's rule GFil.i (at most 400 um). The layout therefore refuses a d
+below the PCell's least one. ``make review`` runs the model across both ends at 85 C
+over 5 to 7 turns, widths of 6 to 12 um and inner diameters of 120 to 240 um, and
+keeps the spirals that the PCell draws as asked within an outer diameter of 340 um,
+which keeps the marker inside 400 um. The best Rp across for each bound on L:
+
+===============  ======================  ===========  ==========
+L at most       spiral (turns, w, d)    L            Rp across
+===============  ======================  ===========  ==========
+14 nH           5, 8 um, 240 um         13.72 nH     1.82 kOhm
+15 nH           6, 10 um, 180 um        14.15 nH     1.95 kOhm
+16 nH           6, 8 um, 200 um         15.96 nH     2.06 kOhm
+17 nH           6, 8 um, 210 um         16.98 nH     2.15 kOhm
+18 nH           7, 10 um, 160 um        17.54 nH     2.21 kOhm
+===============  ======================  ===========  ==========
+
+Rp across, which the loop gain and the swing follow, grows with L while the tank's
+capacitance can still shrink to match. The chosen spiral is the best at 17 nH, where
+C1 and C2 still have room above the fixed capacitance of the loads, the devices and
+the wiring (see Sizes tried on the extracted netlist).
+
+``make review`` also runs the one port over spirals of 300 um outer diameter with 3 to
+8 turns and widths of 4 to 16 um, as the first cut's spiral was chosen. The best
+one-port Q between 8 and 12 nH there is 8.6, for 5 turns of 10 um and 10.1 nH.
 
 Hand sizing
 -----------
 
-Loop gain of the tapped stage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Loop gain and swing
+~~~~~~~~~~~~~~~~~~~
 
-Seen from its source, M1 is a conductance gs = gm + gmb, and it returns gs times the
-source voltage into the tank. With a tap ratio n = C2 / (C2 + Cs), where Cs is all the
-capacitance on the source node, the source loads the tank with n^2 gs. The loop gain
-of the tap opened at the source and closed on the source's own conductance, which is
-what the Randall/Hock self-terminated gain reads, is therefore
+Opened at M1's gate, the loop drives the tank with M1's drain current gm v_g. Let
+C1' and C2' be all the capacitance from outb and out to vss, n = C1' / (C1' + C2'),
+and Rp the parallel resistance across the tank. At resonance out carries n and outb
+-(1 - n) of the tank voltage, and the loop gain is
 
-   G = x n / (1 + x n^2), with x = gs Rp,
+   G = x n (1 - n), with x = gm Rp.
 
-which peaks at sqrt(x) / 2 for n = 1 / sqrt(x). A gain margin of 3 dB needs x of at
-least 8 before any other loss, and the phase lead of the tap costs more wherever
-omega (C2 + Cs) is not large against gs. The figure gm Rp / 4 that the plan budgets
-with is x n (1 - n) at n = 1/2, the ratio of the negative conductance that the tap
-presents to the tank's own. It also equals 1 at the start of oscillation, but it is
-not the self-terminated gain that the gain margin row reads, and it promises 4.9 dB
-where the self-terminated gain can give at most 2.4 dB (x = 7).
+That is linear in gm, so the gain margin is close to the factor by which gm can fall
+before the loop stops starting. M1's gate-drain capacitance Cgd sits across the spiral
+and feeds the gate's signal forward to the drain, and both cost gain. M1 conducts in
+pulses whose mean is MP's current I, so the fundamental I1 of its drain current is
+near 2 I, and the swing at out is I1 Rp n^2, at outb I1 Rp n (1 - n). A larger C1
+(n above 1/2) raises the swing at out for little loss of gain.
 
-Numbers
-~~~~~~~
+The hand check
+~~~~~~~~~~~~~~
 
-The operating point comes from the open-loop hand-check decks of ``make handcheck``,
-an .op at tt and at ss_hot, which print the currents and gm + gmb. The spiral's Rp
-comes from its spiral deck, and the last two rows are worked from the rows above.
+``make handcheck`` builds the hand model at tt, code 3, vtune 0.6 V on the schematic.
+The opened deck's .op gives M1's gm and capacitances and MP's conductance and
+capacitance. The resonator deck runs the cell without M1 and MP, with those
+small-signal elements in their place and Cgd left out, and reads Rp across the tank
+at its resonance. n comes from the capacitances at each end (cap_cmim, the 50 fF
+load and the devices' own). The linear deck reads the same model, with M1 as an
+ideal transconductor, through the openloop bench's break and formula, once with Cgd
+and once without, and their difference is the Cgd term. The kick deck runs the closed
+loop and reads M1's fundamental drain current over 20 settled cycles.
+tests/handcheck.test holds the model within 1.5 dB of ``errvo openloop`` at the same
+point, and I1 Rp n^2 within 1.5 dB of the closed loop's swing at out.
 
-===========================================  ====================  ====================
-quantity                                     tt                    ss_hot
-===========================================  ====================  ====================
-M1 current                                   308 uA                266 uA
-reference current (M4)                       15.5 uA               13.5 uA
-gm + gmb of M1                               6.76 mS               5.51 mS
-spiral Rp at 2.44 GHz                        1.38 kOhm             1.25 kOhm
-x = gs Rp                                    9.3                   6.9
-best self-terminated gain sqrt(x) / 2        3.6 dB                2.3 dB
-===========================================  ====================  ====================
+==========================================  ==============
+quantity                                    tt
+==========================================  ==============
+M1 current, .op                             322.8 uA
+reference current (MR), .op                 7.99 uA
+gm of M1                                    6.21 mS
+Cgd of M1 (intrinsic and overlap)           53.5 fF
+Rp across the tank, without Cgd             1.866 kOhm at 2795 MHz
+x = gm Rp                                   11.59
+n from the capacitances                     0.549
+x n (1 - n)                                 9.16 dB
+Cgd term                                    -3.76 dB
+hand model                                  5.40 dB
+errvo openloop, G at 2544.4 MHz             4.92 dB
+I1, closed loop                             631.2 uA (1.95 times the mean)
+I1 Rp n^2                                   354.8 mV
+closed loop's swing at out                  318.1 mV
+==========================================  ==============
 
-The source node carries CS, 216 fF of cap_cmim at 1.5 fF per square micron, and the
-devices' capacitance. The tt .op of ``make handcheck`` gives 106 fF for M1's source
-(intrinsic, overlap and junction) and 25 fF for M3's drain, so with C2 at 315 fF n is
-about 0.48, above the 1 / sqrt(x) of 0.33 that the formula prefers. A smaller n needs a larger CS and with
-it more series capacitance in the tank, which lowers the spiral's share of the tank
-and the frequency at which Rp is reached, so n was set by open-loop runs across C2
-and CS rather than by the formula. With x of 6.9 at ss_hot, the 3 dB gain margin row is out of reach for this
-spiral and current even before the bank and varactor losses. The sweep of sustaining
-width and resonator capacitance takes this up.
-
-The tap in the first cut puts omega (C2 + Cs) at about 1.6 times gs at the open loop's
-2559 MHz, so the tap leads by about 33 degrees and the loop's phase zero lies above the tank's resonance, where
-the gain is below its peak.
+The model stands 0.48 dB above the bench's G and 0.95 dB above the closed loop's
+swing. The Cgd term is the largest loss of the loop. It grows as the tank's capacitance
+shrinks around a larger spiral, because Cgd becomes a larger share of it, and that is
+why M1 stays at the kit's least length.
+Without the Cgd term the model would stand 4.2 dB above the bench, which
+handcheck-1.1 fails.
 
 Bank, varactor and tuning
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The binary bank unit is 3.4 by 3.4 um of cap_cmim, 17.3 fF by its area, switched by
-12 um of sg13_lv_nmos. Off, the unit leaves its cap in series with the switch's drain
-junction. Each unit step moves the frequency by about 1.3 %, from 2484.5 to 2452.1 MHz
-between codes 0 and 1 at vtune 0 in the tune bench at tt on the extracted netlist
-(``make extracted``). That is 2.6 % of the tank's capacitance, about 10 fF of the
-400 fF or so that the spiral resonates with. Each code's varactor span must exceed that step with
-overlap. The varactor's gate is held at vdd through RV (200 squares of rppd, 52 kOhm), so the
-gate-to-well voltage runs from 1.2 V at vtune = 0 (accumulation, most capacitance) to
-0 at vtune = 1.2 V, and the frequency rises with vtune. Without RV the gate would
-float on two insulators, and leakage would hold it at vtune, where it does not tune
-(design review, second round, case 1).
+Across the spiral every bank unit and the varactor tune at full weight, and n does
+not move with the code. The bank's two caps of a unit act in series with the switch,
+so a unit of 4 by 4 um on each side adds about half its cap_cmim value when the switch
+is on. The blocks CVD and CVG keep the varactor's gates off out and outb, so the pair
+sees vdd - vtune and each code's curve rises with vtune. ``make review`` prints the
+tuning curves at tt on the schematic. Every curve is monotonic.
 
-The tuning range has to reach 2483.5 MHz at the slow corners, where the wcs
-capacitors lower every frequency, and 2400 MHz at the fast corners with bcs
-capacitors. After extraction the tt range is 2283 to 2555 MHz.
+=======  =========  =========  =========  =========  =========  =========  =========
+code     0 V        0.2 V      0.4 V      0.6 V      0.8 V      1.0 V      1.2 V
+=======  =========  =========  =========  =========  =========  =========  =========
+0        2624.7     2646.8     2675.8     2698.1     2708.9     2713.7     2715.7
+3        2490.8     2509.6     2534.5     2553.6     2562.8     2566.9     2568.7
+7        2334.8     2350.2     2371.0     2386.9     2394.4     2397.8     2399.3
+=======  =========  =========  =========  =========  =========  =========  =========
+
+The curves flatten above about 0.8 V, where the pair has reached depletion. With the
+gates held at vtune, as leakage would hold them without RVD and RVG, code 3 reads
+2570.6 MHz at both tune ends in the same review, against 2490.8 to 2568.7 MHz as
+drawn.
 
 Current
 ~~~~~~~
 
-The supply current is M1's tail and the reference branch. The reference current is
-(vdd - Vgs4) / (R1 + R2), so the bcs resistors and the fast transistors both raise it.
-On the extracted netlist the tune bench's figures over the seven corners (see Benches
-at the seven corners) run from 276 uA at ss_cold to 385 uA at ff_cold, 327 uA at tt. In
-oscillation the average supply current falls below its DC value. The kick deck of
-``make handcheck`` reads 307.2 uA over 55 to 60 ns, at 278 mV peak, against 323.3 uA
-at its DC operating point, 5 % less, because the tail leaves saturation at the troughs
-of the source's swing.
-
-Runs of the first cut
----------------------
-
-Open loop and kick
-~~~~~~~~~~~~~~~~~~
-
-``make handcheck`` opens the loop at C2's source-side terminal (a sed edit of the
-schematic netlist moves that terminal to a new net), drives the source through a
-bench DC block as port 1 and ends the opened terminal as port 2, and reads the
-Randall/Hock gain of the .sp sweep from 0.5 to 10 GHz at tt, code 2, vtune 0.6 V, on
-the schematic. Its continuous phase crosses zero once, falling, at 2559 MHz, with a
-gain of 1.19 dB there. The open-loop supply current is 323.3 uA, equal to the closed
-loop's DC current in the kick deck. The same circuit closed, in spice/handcheck/kick.sp,
-starts from a 0.1 mA kick of 0.2 ns. Its swing at out grows by 8.2 dB, from 108 mV
-peak over 2 to 4 ns to 278 mV peak over 55 to 60 ns, at 2538 MHz.
+The supply current is MP's and the reference's. The reference current is
+(vdd - VSG_MR) / RR, so the bcs resistors and the fast transistors both raise it, and
+the fastest corner sets the ceiling. The tune bench's idd_max_ua on the extracted
+netlist runs from 287.9 uA at ss_cold to 391.5 uA at ff_hot (see Benches at the
+seven corners), 8.5 uA under the 400 uA row. Because M1's gate draws no current and
+MP is a current source, the supply current in oscillation stays within 0.1 % of its
+DC value: the kick deck of ``make handcheck`` reads 330.9 uA over its last 10 ns
+against 330.8 uA at DC.
 
 Benches at the seven corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+----------------------------
 
 The tune bench runs a closed-loop transient of 50 ns in at most 15,000 steps after a
-1 mA kick at each code and tune end, and reads the last 20 cycles after 30 ns. A run
-whose swing still falls over those cycles counts as no oscillation. The openloop
-bench breaks the loop at C2's source-side terminal, drives the source through a 1 uF
-bench DC block as port 1 and ends C2's opened terminal as port 2. At each code and
+1 mA kick into out at each code and tune end, and reads the last 20 cycles after
+30 ns. A run whose swing still falls over those cycles counts as no oscillation. The
+swing row reads out, and the bench prints outb's swing beside it. The openloop bench
+breaks the loop at M1's gate by the rule in its settings (the gate of the NMOS whose
+source is on vss and whose drain reaches the gate's net through the inductor2, on the
+labelled net outb). A bench choke of 1 mH joins outb to the moved gate, port 1 drives
+the gate and port 2 ends outb, each through a 1 uF bench DC block. At each code and
 tune end it runs an .op, a wide .sp sweep (0.5 to 10 GHz, 1901 points) and a fine one
-(10 % either side of f0, 401 points), and reads the Randall/Hock gain G, its phase
-zero and slope, and S21, the mismatch error, K and B1 at the reference impedance, the
-real part of the amplifier's input impedance at f0.
+(10 % either side of f0, 401 points). It reads the Randall/Hock gain G, its phase zero
+and slope, and S21, the mismatch error, K and B1 at the reference impedance, the
+magnitude of M1's gate impedance at f0. Only phase crossings where |G| exceeds 0 dB
+count, because the Pierce's wide sweep rises through zero phase again at 4 to 7 GHz
+far below 0 dB.
 
 signoff's pex refuses the project's extracted netlist (see Extraction), so signoff
 gets no value for any row. The figures below come from the same benches run outside
-signoff, ``make extracted`` on build/extract/osc2g4.spice and
-``tclsh bin/errvo bench NAME --corner CORNER --netlist build/netlist/osc2g4.spice
---dir DIR`` on the schematic, with the corner headers that the tool writes from the
-limits file.
+signoff by ``make extracted`` on build/extract/osc2g4.spice. Every corner meets the
+four built rows.
 
-=========  ===========  ============  =============  ===========  ==============
-corner     idd_max_ua   cover_margin  cover_margin   swing_min    gm_min_db
-           extracted    extracted     schematic      extracted    extracted
-=========  ===========  ============  =============  ===========  ==============
-tt         327.3        30.4 MHz      31.5 MHz       189.4 mV     0.542
-tt_cold    325.8        30.7 MHz      31.9 MHz       250.9 mV     1.024
-tt_hot     328.2        29.8 MHz      30.9 MHz       38.9 mV      -0.082
-ss_cold    276.0        8.9 MHz       29.0 MHz       199.9 mV     0.953
-ss_hot     281.0        17.1 MHz      28.1 MHz       10.6 mV      -0.255
-ff_cold    384.8        32.4 MHz      -0.6 MHz       312.5 mV     1.067
-ff_hot     383.1        8.6 MHz       -19.4 MHz      96.1 mV      0.053
-=========  ===========  ============  =============  ===========  ==============
+=========  ==========  ============  ==========  ===========  ==============
+corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb
+=========  ==========  ============  ==========  ===========  ==============
+tt         333.1       23.8 MHz      4.77        293.8 mV     222.0 mV
+tt_cold    333.5       23.9 MHz      5.49        320.2 mV     243.6 mV
+tt_hot     335.6       23.3 MHz      3.84        261.4 mV     196.1 mV
+ss_cold    287.9       24.9 MHz      5.49        296.4 mV     231.8 mV
+ss_hot     290.0       24.8 MHz      3.66        232.3 mV     179.0 mV
+ff_cold    390.0       30.9 MHz      5.70        328.8 mV     250.3 mV
+ff_hot     391.5       29.3 MHz      4.19        272.5 mV     199.1 mV
+=========  ==========  ============  ==========  ===========  ==============
 
-The design is centred for the extracted layout, so the schematic misses coverage at
-the fast corners, where its frequencies lie 2 to 3 % high. At the hot corners the
-highest codes, whose frequencies are lowest, barely oscillate or die, which sets the
-swing figure and, at ff_hot, the coverage margin. The swing is current-limited, and it
-falls with the loop gain at the hot corners and the high codes.
+The least gain margin is at ss_hot, code 7 at vtune 0, 0.66 dB above the row,
+and the least swing is at ss_hot too, 32 mV above it. Each code's range overlaps
+the next by at least 23 MHz, and that overlap, not either edge of the band, sets the
+coverage margin at every corner. The same benches on the schematic
+(``tclsh bin/errvo bench NAME --corner CORNER --netlist build/netlist/osc2g4.spice
+--dir DIR``, run once at each corner for this table) meet the rows too, with their
+frequencies 5.0 % higher at code 0 and 3.5 % higher at code 7.
 
-The per-code open-loop figures at tt on the extracted netlist, where the reference
-impedance came to 103 to 117 Ohm. ``make extracted`` writes them to
-build/extracted/openloop.tt.txt.
+=========  ============  ==========  ===========  =================  =================
+corner     cover_margin  gm_min_db   swing_min    code 0, extracted  code 7, extracted
+           schematic     schematic   schematic    vs schematic       vs schematic
+=========  ============  ==========  ===========  =================  =================
+tt         29.3 MHz      4.57        305.7 mV     -5.05 %            -3.54 %
+tt_cold    29.1 MHz      5.24        331.6 mV     -5.01 %            -3.50 %
+tt_hot     28.8 MHz      3.70        273.1 mV     -5.09 %            -3.58 %
+ss_cold    20.3 MHz      5.28        312.1 mV     -5.04 %            -3.41 %
+ss_hot     20.5 MHz      3.57        247.4 mV     -5.07 %            -3.43 %
+ff_cold    26.2 MHz      5.40        338.7 mV     -4.97 %            -3.54 %
+ff_hot     5.7 MHz       3.98        281.5 mV     -5.08 %            -3.65 %
+=========  ============  ==========  ===========  =================  =================
 
-=======  ==========  ========  ===========  ========  ======  ======  =======
-run      f0 MHz      gm_db     s21_gm_db    me_db     ql      k       b1
-=======  ==========  ========  ===========  ========  ======  ======  =======
-c0_v0    2500.805    1.197     -1.486       0.656     2.728   3.853   0.7590
-c0_v1    2573.050    1.335     -1.509       0.796     2.689   3.773   0.7556
-c1_v0    2467.745    1.099     -1.497       0.583     2.737   3.916   0.7618
-c1_v1    2536.981    1.235     -1.515       0.717     2.699   3.839   0.7590
-c2_v0    2435.514    1.002     -1.508       0.513     2.745   3.978   0.7643
-c2_v1    2501.981    1.137     -1.522       0.640     2.709   3.902   0.7620
-c3_v0    2405.133    0.908     -1.521       0.447     2.753   4.039   0.7664
-c3_v1    2468.985    1.041     -1.532       0.568     2.718   3.965   0.7647
-c4_v0    2375.113    0.815     -1.534       0.383     2.761   4.103   0.7683
-c4_v1    2436.525    0.947     -1.541       0.499     2.728   4.030   0.7671
-c5_v0    2346.853    0.723     -1.551       0.321     2.768   4.162   0.7698
-c5_v1    2405.958    0.853     -1.554       0.433     2.736   4.091   0.7691
-c6_v0    2319.393    0.632     -1.568       0.263     2.774   4.219   0.7710
-c6_v1    2376.383    0.761     -1.568       0.370     2.744   4.149   0.7707
-c7_v0    2293.215    0.542     -1.587       0.206     2.780   4.275   0.7719
-c7_v1    2348.171    0.670     -1.584       0.309     2.750   4.207   0.7720
-=======  ==========  ========  ===========  ========  ======  ======  =======
+The code columns compare the tune bench's frequency at vtune 0. The extracted
+netlist's gain margin stands 0.1 to 0.25 dB above the schematic's. Its wiring adds
+capacitance to vss at out and outb, so Cgd is a smaller share of the tank.
 
-The open-loop f0 lies 0.4 to 0.7 % above the closed loop's frequency from the tune
-bench at the same code and tune end (both in ``make extracted``). The stage is unconditionally stable (K above 3.7
-and B1 above 0.75 at tt). The loaded Q of the loop, about 2.7, is well below the
-spiral's 8.1, because the source's conductance loads the tap heavily, as the hand
-sizing says.
+The per-code open-loop figures at tt on the extracted netlist, which
+``make extracted`` writes to build/extracted/openloop.tt.txt:
 
-Extraction
-----------
+=======  ==========  ========  ===========  ========  ======  ======  ========
+run      f0 MHz      gm_db     s21_gm_db    me_db     ql      k       z0 Ohm
+=======  ==========  ========  ===========  ========  ======  ======  ========
+c0_v0    2479.255    5.070     3.766        1.325     3.838   0.582   367.2
+c0_v1    2558.368    5.200     3.704        1.521     3.770   0.559   360.9
+c1_v0    2443.207    5.066     3.805        1.283     3.895   0.590   371.2
+c1_v1    2518.830    5.194     3.748        1.473     3.828   0.567   365.1
+c2_v0    2404.766    4.995     3.827        1.195     3.930   0.603   374.3
+c2_v1    2476.757    5.122     3.776        1.377     3.866   0.580   368.5
+c3_v0    2371.849    4.995     3.863        1.158     3.985   0.610   378.2
+c3_v1    2440.854    5.119     3.816        1.335     3.923   0.587   372.5
+c4_v0    2332.142    4.833     3.860        1.010     3.990   0.632   379.7
+c4_v1    2397.554    4.957     3.821        1.178     3.931   0.608   374.2
+c5_v0    2301.991    4.835     3.893        0.978     4.044   0.639   383.4
+c5_v1    2364.844    4.957     3.858        1.142     3.987   0.615   378.1
+c6_v0    2269.814    4.769     3.907        0.903     4.075   0.652   386.2
+c6_v1    2329.985    4.891     3.876        1.061     4.020   0.628   381.1
+c7_v0    2242.007    4.773     3.939        0.876     4.128   0.659   389.9
+c7_v1    2299.949    4.893     3.910        1.030     4.075   0.635   384.8
+=======  ==========  ========  ===========  ========  ======  ======  ========
+
+The open-loop f0 lies 0.4 to 0.5 % below the closed loop's frequency from the tune
+bench at the same code and tune end. The loaded Q of the loop, 3.8 to 4.1, is above
+the first cut's 2.7, because M1's gate loads its tap with no real conductance. K stays
+below 1 at the reference impedance, and no row reads it.
+
+Layout and extraction
+---------------------
+
+layout/osc2g4.py draws the cell from the size file with the kit's SG13_dev PCells, and
+layout/sg13g2.py holds the helpers that any cell of the project can use (via stacks,
+wires, PCell placement, labels and pins, joins to cap plates, the spiral's lead and
+its least inner diameter, and the rule that no top-cell Metal5 lies over a MIM). The
+spiral's leads drop into two TopMetal2 rails, out under LA and outb under LB, below a
+20 um keep-out. Between the rails the rows run down from the spiral: C2, M1 and C1,
+with M1's drain and gate on TopMetal1 to the caps' top plates and its source on
+Metal5 straps to both bottom plates, so the loop's return through vss stays local.
+MP sits beside C2 with its drain on TopMetal1 into C2's top plate. Then come one row
+for each bank bit, CKkD, MKk and CKkG, and the varactor row, CVD, the two PMOS in one
+well and CVG. The reference MR, RR and CB and the feed RT sit away from out and outb,
+and the quiet nets run on Metal3. Every pin and every inner net that a bench or the
+extraction uses carries a label in the top cell. signoff's drc and lvs pass. The cell
+is 361 um wide, the spiral's width, and its area of 192,600 um2 misses the stretch
+row of 150,000 um2 (signoff run prints it), because the 17 nH spiral alone is 327 um
+across.
 
 ``make build`` extracts build/extract/osc2g4.spice from build/gds/osc2g4.gds with
 klayout-pex 0.6.12 and its 2.5D capacitance engine, in a Python 3.12 venv that the
@@ -371,110 +449,112 @@ its netlist.
   ng fingers, whose diffusion the kit's model computes for the PCell's shared
   fingers, as in the schematic. The fingers deck of ``make review`` runs both forms
   of M1 at its tt operating point. The 16 fingers as the extractor writes them read
-  95.2 fF at the drain at 2.44 GHz, and the merged device 71.2 fF, 23.9 fF less.
+  102.0 fF at the drain at 2.44 GHz, and the merged device 78.1 fF, 24.0 fF less.
 - The substrate net is joined to vss and each well to its ntap1 net, as the tap cells
   tie them. The labelled nets keep their names, and the subcircuit's ports follow the
-  schematic's order.
+  schematic's order, which the post step checks against the ports it writes.
 - Capacitors are summed for each pair of nets.
 
-The first layout put 60.6 fF of wiring on out and 40.2 fF on vargate. From schematic
-to extracted it moved the frequency down by 8.3 % at code 0 and by 6.4 % at code 7,
-at tt and vtune 0. These figures come from a one-off run on commit f043e4f, whose
-layout and extraction ``make build`` rebuilt, with the tune bench run at tt on both of
-its netlists and the net totals summed as ``make review`` sums them now. No make target
-repeats that run. The layout now places M1, C2, CS,
-the bank with a switch under each cap, and CV with the varactor at the spiral's lead,
-joined by short stacks on the top metals.
+``make review`` sums the capacitors of each net of the extracted netlist.
 
-=========  =======================
-net        wiring capacitance, fF
-=========  =======================
-out        21.6
-source     23.7
-vargate    5.0
-bank0      2.4
-bank1      3.8
-bank2      6.3
-bias       31.3
-ref        27.2
-vdd        53.4
-=========  =======================
+==================  =======================
+net                 wiring capacitance, fF
+==================  =======================
+out                 39.9
+outb                32.2
+pbias               54.9
+bank2_d, bank2_g    7.5, 11.5
+bank1_d, bank1_g    4.7, 8.9
+bank0_d, bank0_g    3.5, 7.7
+varactor_d          9.2
+varactor_g          10.0
+varactor_well       7.8
+vdd                 60.7
+==================  =======================
 
-These are the capacitor totals of each net in build/extract/osc2g4.spice for the sizes
-in layout/osc2g4.sizes, which ``make review`` prints. tests/extract.test, extract-4.1,
-holds klayout-pex within 3 % of a hand calculation on a 50 um square of Metal3 that
-the test draws, and prints both figures, 36.26 fF against 36.73 fF from the area and
-fringe on the kit's layer stack (sg13g2_typ.itf).
+Most of out's and outb's wiring goes to vss. Of out's, 6.2 fF goes to pbias and 5.9 fF
+to vdd, along MP's row of 40 fingers and its drain strap, which fewer and wider fingers
+would shorten.
+tests/extract.test, extract-4.1, holds klayout-pex within 3 % of a hand calculation on
+a 50 um square of Metal3 that the test draws, and prints both figures, 36.26 fF
+against 36.73 fF from the area and fringe on the kit's layer stack (sg13g2_typ.itf).
 
 signoff's pex check holds the extracted netlist to the schematic and to at least half
-of the capacitance that Magic extracts. signoff run prints the two totals. The
-extracted netlist holds 188.2 fF against Magic's 389.6 fF, so the check refuses it,
+of the capacitance that Magic extracts, and signoff run prints both totals. The
+extracted netlist holds 216.3 fF against Magic's 475.2 fF, so the check refuses it,
 and no row gets a value in signoff. That stands as a 'tool:' row in signoff/pending.
-A one-off reading of Magic's netlist in signoff's run folder put about 109 fF of the
-difference on the spiral's own metal inside the inductor2 outline and about 47 fF on
-the rppd bodies, which the spiral model and the kit's device models carry. No make
-target repeats that reading.
+Magic counts the spiral's own metal inside the inductor2 outline and the rppd bodies,
+which the spiral model and the kit's device models carry. On the first cut, a one-off
+reading of Magic's netlist put about 109 fF of the difference on the spiral and about
+47 fF on the rppd bodies. The wiring is never lengthened to pass that count.
 
-After the layout was redrawn, the spiral's inner diameter, C2 and the bank unit were
-set so that the extracted range covers the band at every corner. The shift from
-schematic to extracted at the first and last code (tune bench, vtune 0):
+Sizes tried on the extracted netlist
+------------------------------------
 
-=========  ======================  ======================  =============  =============
-corner     range, schematic MHz    range, extracted MHz    code 0         code 7
-=========  ======================  ======================  =============  =============
-tt         2330 to 2634            2283 to 2555            -2.7 %         -2.0 %
-tt_cold    2322 to 2629            2275 to 2550            -2.7 %         -2.0 %
-tt_hot     2366 to 2638            2343 to 2559            -2.7 %         no oscillation
-ss_cold    2252 to 2568            2209 to 2492            -2.7 %         -1.9 %
-ss_hot     2353 to 2576            2330 to 2501            -2.7 %         no oscillation
-ff_cold    2401 to 2695            2350 to 2613            -2.8 %         -2.1 %
-ff_hot     2419 to 2706            2391 to 2623            -2.8 %         dies extracted
-=========  ======================  ======================  =============  =============
+Each attempt below was a one-off run. It changed the size file of a copy of the
+working tree, rebuilt the layout and its extraction with ``make build``, and ran the
+tune and openloop benches on the extracted netlist at tt, ss_hot, ss_cold and ff_hot.
+No make target repeats these runs. All other sizes are those of layout/osc2g4.sizes.
+Every attempt kept the current at 333 uA (tt), 290 uA (ss_hot), 288 uA (ss_cold)
+and 392 uA (ff_hot), within 0.1 uA, because none moved the reference.
 
-Other sizes tried on the extracted layout
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+=============================  ==============================  ===========================  ===========================
+sizes changed                  cover_margin, MHz               gm_min_db                    swing_min, mV
+                               tt, ss_hot, ss_cold, ff_hot     tt, ss_hot, ss_cold, ff_hot  tt, ss_hot, ss_cold, ff_hot
+=============================  ==============================  ===========================  ===========================
+1: spiral w 10, d 180;         -1.1, -45.9, -51.3, 23.6        4.93, 3.62, 5.67, 4.37       274.9, 205.7, 267.6, 260.7
+C1 13.565, C2 11.525
+2: as 1, C1 13, C2 11          25.9, -3.5, -9.1, 24.5          4.93, 3.65, 5.67, 4.37       277.3, 209.0, 270.6, 262.2
+3: as 1, C1 12.75, C2 10.78    19.7, 14.6, 8.9, 24.9           4.93, 3.66, 5.66, 4.37       277.9, 210.1, 271.6, 262.6
+4: as 1, C1 12.4, C2 10.5,     15.4, 16.0, 16.2, 20.9          4.86, 3.58, 5.59, 4.31       274.5, 205.8, 267.1, 260.2
+bank units 10 % longer
+5: spiral w 10, d 190;         27.0, -5.6, -11.4, 25.3         4.98, 3.78, 5.71, 4.42       282.8, 218.0, 278.7, 266.0
+C1 12.0, C2 10.1
+6 (chosen): spiral w 8,        23.8, 24.8, 24.9, 29.3          4.77, 3.66, 5.49, 4.19       293.8, 232.3, 296.4, 272.5
+d 210; C1 9.6, C2 7.4
+=============================  ==============================  ===========================  ===========================
 
-Each attempt below was a one-off run. It changed the size file of a copy, rebuilt the
-layout and its extraction with ``make build``, and ran the tune bench outside signoff
-on the extracted netlist at tt, ss_cold, ss_hot and ff_hot. No make target repeats
-these runs. The first four started from the
-chosen sizes with the spiral's d at 142 um, the last two from the chosen sizes. None
-beat the chosen sizes at every corner.
+The first attempt took the feasibility run's tap capacitors with the nearest spiral
+that the PCell draws (14.15 nH). The wiring, 40 fF on out and 32 fF on outb, pulled
+every frequency down, and the slow corners lost the top of the band.
+Smaller taps (attempts 2 and 3) brought it back, and attempt 3 met every row, with
+8.9 MHz of coverage at ss_cold and 210 mV at ss_hot. Longer bank units (attempt 4)
+balanced the coverage at 15 to 21 MHz but cost 0.08 dB of gain and 4 mV of swing. A
+larger spiral raises Rp across the tank and with it the swing and the gain: 15.1 nH
+(attempt 5, whose taps left it low in frequency) gave 218 mV at ss_hot, and 17 nH
+(attempt 6) gave 232 mV. The 17 nH spiral needs less tank capacitance, so the same
+bank and varactor span a larger share of it, and its coverage is 24 to 29 MHz at the
+four corners. Its gain margin at ss_hot equals attempt 3's: the larger Rp goes to the
+Cgd term, which grows as the tank's capacitance shrinks (see The hand check). Attempt 6 is the chosen design. It holds every
+row at all seven corners (see Benches at the seven corners).
 
-===========================================  ===============================================
-sizes changed                                tune bench on the extracted netlist
-===========================================  ===============================================
-bank unit 3.5 um, C2 14 um                   cover_margin -37.2 MHz at ff_hot, where codes 6
-                                             and 7 no longer oscillate at vtune 0
-bank unit 3.6 um                             cover_margin -6.2 MHz at ff_hot, where codes 6
-                                             and 7 no longer oscillate at vtune 0
-spiral d 143 um                              cover_margin 3.4 MHz at ff_hot, 14.9 at ss_cold
-spiral d 144 um                              cover_margin 13.1 MHz at ff_hot, 4.2 at ss_cold
-CS 15 um, spiral d 135 um (n about 0.43)     swing_min 220 mV at ss_cold and 200.5 at tt, but
-                                             cover_margin -28.7 MHz at ff_hot and -0.5 at
-                                             ss_hot
-CS 16 um, spiral d 132 um (n about 0.40)     swing_min 221 mV at ss_cold and 193 at tt, but
-                                             cover_margin -64.2 MHz at ff_hot and -40.1 at
-                                             ss_hot
-===========================================  ===============================================
-
-A lower tap ratio unloads the tank and raises the swing where the loop has gain to
-spare, but the larger CS needs a smaller spiral for the same frequencies, and the hot
-corners then lose their lowest codes.
-
-The block has no supply decoupling of its own. The tank's current returns through vdd
-outside the block, and the benches feed it from an ideal source.
+The gain margin row is the tightest, 0.66 dB at ss_hot, and the reference's spread
+over the corners is what limits it. ff_hot draws 391.5 uA against the 400 uA row,
+while ss_hot keeps 290 uA, 74 % of it. A reference whose current falls less at the
+slow corners would turn that spread into gain.
 
 The quarter_width fault
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 tests/faults/quarter_width.patch cuts M1 to a quarter of its width. On the extracted
-netlist of the patched copy (``make build`` and the benches outside signoff at tt and
-ss_hot), gm_min_db falls from 0.542 to -0.244 dB at tt and from -0.255 to -1.359 dB at
-ss_hot, and cover_margin_mhz from 30.4 to -83.5 MHz at tt. That is the least value the
-margin can take, because every code that still oscillates lies above 2483.5 MHz. signoff cannot show either catch. The gain margin row
-fails without the fault too, and no row gets a value on the extracted netlist while
+netlist of the patched copy (``make build`` and the benches outside signoff, a one-off
+run at tt, ss_hot, ss_cold and ff_hot), gm_min_db at ss_hot falls from 3.66 to 2.76 dB,
+under the 3 dB row. With a quarter of Cgd the frequencies rise, and cover_margin_mhz
+falls from 23.8 to -80.3 MHz at tt and from 24.8 to -19.7 MHz at ss_hot. signoff
+cannot show either catch, because no row gets a value on the extracted netlist while
 pex refuses it, so both [[fault]] entries stand in signoff/pending.
+
+The first cut
+-------------
+
+The first cut was a common-gate stage: the spiral from vdd to the tank node, a
+capacitive tap into M1's source, a tail mirror, and the bank and varactor on the
+tank node. Its source loaded its own tap with gm + gmb, so the self-terminated gain
+of its loop could never exceed sqrt(gm Rp) / 2, 2.3 dB at ss_hot for its spiral and
+current. On its extracted netlist, ``make extracted`` at commit dbb2dbe gave a gain
+margin of -0.26 dB (ss_hot) to 1.07 dB (ff_cold) and a swing of 10.6 mV at ss_hot.
+The plan's second review moved the design to the common-source stage above, and the
+first cut's figures stay in the history of this file.
 
 Timing
 ------

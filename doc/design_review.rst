@@ -30,60 +30,69 @@ First round
        phase, so the inverting stage closes the loop at 180 degrees. No swept case
        crossed zero phase with gain, and a kick decayed by 5 to 8 decades in 55 ns.
      - high
-     - Common-gate M1 with the tank at the drain and a capacitive tap into the source.
-     - ``make handcheck`` at tt, code 2, vtune 0.6 V: the open-loop phase crosses zero
-       once, falling, at 2559 MHz with a gain of 1.19 dB, and the closed loop grows
-       8.2 dB after a 0.1 mA kick, to 278 mV peak at 2538 MHz.
+     - The first cut used a common-gate M1 with a capacitive tap into its source,
+       which finding R2.1 retired. The common-source stage now floats the spiral
+       between drain and gate, so the two swing in antiphase (Pierce circuit).
+     - ``make handcheck`` at tt, code 3, vtune 0.6 V: the loop opened at M1's gate
+       crosses zero phase, falling, at 2544.4 MHz with 4.92 dB of gain, and the closed
+       loop settles at 318 mV at out and 234 mV at outb, at 2552.8 MHz.
    * - 2
      - A loop break at M1's gate removes its DC bias.
      - With the gate on the port, leakage set it to 0.417 to 0.432 V instead of 0.486 V,
        the current fell from 360 to 205 uA and the gain error reached 5.0 dB at ss_cold.
      - high
-     - Break at C2's source-side terminal, so the amplifier keeps its bias.
-     - tests/openloop.test, openloop-5.1: the open-loop supply current at the
-       operating point equals the closed loop's within 1 %. ``make handcheck`` prints
-       323.3 uA for both at tt, code 2, vtune 0.6 V, the open deck's .op and the kick
-       deck's DC point.
+     - The first cut broke the loop at its coupling capacitor. The common-source stage
+       breaks it at M1's gate, and a bench choke joins the moved gate to outb, so the
+       DC loop stays closed.
+     - tests/openloop.test: openloop-5.1 and 5.1.1, the open-loop supply current at
+       the bias point equals the closed loop's within 1 % on the schematic and the
+       extracted netlist, and openloop-5.1.2, the deck without its choke fails that
+       test. ``make handcheck`` prints 330.8 uA for both at tt, code 3, vtune 0.6 V.
    * - 3
      - The break net has no name in the project's extracted netlist.
      - KLayout's extractor names an unlabelled net by number, so the bench cannot find
        the source net and every open-loop row fails.
      - high
-     - The layout labels out, source and bias in the top cell. The tool finds the
-       break by connectivity and checks the label.
-     - tests/breakloop.test: breakloop-2.1 finds the break in an extracted form (M
-       cards, drain and source swapped, numbered inner nets), breakloop-3.1 and 3.2
-       fail without the tap capacitor or the label. tests/extract.test, extract-1.2 to
-       1.4: the extracted netlist keeps out, source and bias. The openloop bench runs
-       on the extracted netlist in ``make extracted`` at seven corners, because
-       signoff's pex refuses that netlist.
+     - The layout labels every pin and the inner nets pbias, the bank nodes and the
+       varactor's nodes in the top cell. The tool finds the break by a rule of its
+       settings (the gate of the NMOS whose source is on vss and whose drain reaches the
+       gate's net through the inductor2) and checks the gate's net against the label
+       outb.
+     - tests/breakloop.test: breakloop-2.1 finds the break in an extracted form (drain
+       and source swapped, the spiral's ends reversed, numbered inner nets), and
+       breakloop-3.1 to 3.5 fail without an NMOS gate on outb or without its label.
+       tests/extract.test, extract-1.2 to 1.4: the extracted netlist keeps out, outb
+       and pbias. The openloop bench runs on the extracted netlist in
+       ``make extracted`` at seven corners, because signoff's pex refuses that
+       netlist.
    * - 4
      - The current budget is a DC figure, while the row is an average in oscillation.
      - With a fixed gate bias and no tail, 360 uA at DC rose to 431 and 485 uA in
        oscillation.
      - high
-     - A tail current sink sets the average.
+     - The first cut's tail is retired. MP, a current source from vdd, feeds M1's
+       drain, and M1's gate draws no current, so M1's average current is MP's.
      - The tune bench's idd_max_ua at all seven corners on the extracted netlist
-       (``make extracted``): 276.0 uA (ss_cold) to 384.8 uA (ff_cold), against 400 uA.
-       The tail holds the average below its DC value. The kick deck of
-       ``make handcheck`` reads 307.2 uA in oscillation against 323.3 uA at DC.
+       (``make extracted``): 287.9 uA (ss_cold) to 391.5 uA (ff_hot), against 400 uA.
+       The kick deck of ``make handcheck`` reads 330.9 uA in oscillation against
+       330.8 uA at DC.
    * - 5
      - The gain budget at 300 uA does not reach 3 dB.
      - A Colpitts at 300 uA with 6 nH at Q 10 gave 0 to 1.1 dB.
      - high
-     - Budget gm Rp of at least 7 at ss_hot, never raise the spiral's Q.
-     - Still open. With the spiral model's Q of 8.1 (7.3 at 85 C) the first cut has
-       gm Rp of 9.3 at tt and 6.9 at ss_hot (gm + gmb from ``make handcheck``'s .op,
-       Rp from its spiral deck), and the self-terminated gain of the tap peaks at
-       sqrt(gm Rp) / 2, 2.3 dB at ss_hot (finding R2 below). The nine-step sweep is
-       not built yet.
+     - Budget gm Rp of at least 7 at ss_hot, never raise the spiral's Q. The
+       common-source stage's gain is x n (1 - n), linear in gm (finding R2.1).
+     - The openloop bench's gm_min_db on the extracted netlist (``make extracted``):
+       3.66 dB at ss_hot to 5.70 dB at ff_cold, against 3 dB. ``make handcheck`` at tt:
+       gm Rp is 11.6. The nine-step sweep is not built yet.
    * - 6
      - The Leeson inputs follow the port reference impedance.
      - The stage's F moved from 12.4 to 0.07 dB between a 10 Ohm and a 10 kOhm source.
      - medium
      - F with the resonator's own output impedance as source, Ps from the closed-loop
        amplitude.
-     - Not built yet: the Leeson estimate.
+     - Not built yet: the Leeson estimate. tests/openloop.test, openloop-5.2: G does
+       not move between a 50 and a 200 Ohm reference on one netlist.
    * - 7
      - The CI time budget used a one-transistor speed and left out the mixer.
      - A netlist of osc2g4's size ran at about 10k steps a second, and the planned
@@ -99,11 +108,8 @@ First round
      - medium
      - 10 ps steps to 3 us, and a start not reached prints 3 us as a lower bound.
      - The tune bench's counts: 50 ns in at most 15,000 steps, with 20 cycles measured
-       after 30 ns. On the extracted netlist (``make extracted``) every run that
-       oscillates gets its 20 cycles. The runs that do not oscillate give no
-       frequency. In the bench's run names (code, then tune end 0 or 1.2 V) they are
-       c6_v0, c7_v0 and c7_v1 at tt_hot, c4_v0, c5_v0, c6_v0, c6_v1, c7_v0 and c7_v1 at
-       ss_hot, and c7_v0 at ff_hot. The startup bench is not built yet.
+       after 30 ns. On the extracted netlist (``make extracted``) every run at every
+       corner oscillates and gets its 20 cycles. The startup bench is not built yet.
    * - 9
      - Faults that stop the oscillation crash the bench instead of failing the row.
      - Half the spiral's Q left the Ps search without a root, and the bench exited
@@ -113,8 +119,9 @@ First round
      - The tune bench prints a near-zero or decaying swing and no frequency for a run
        that does not oscillate, and exits zero (tests/tune.test, tune-3.2, tune-3.3 and
        tune-4.2). The openloop bench prints the gain margin of a loop without a
-       carrier and exits zero (tests/openloop.test, openloop-5.4). The Leeson estimate
-       is not built yet.
+       carrier and exits zero (tests/openloop.test, openloop-5.4, and loop-3.8 for a
+       loop whose phase crosses zero only below 0 dB). The Leeson estimate is not
+       built yet.
    * - 10
      - vtune_short cannot fail an lvs item that is already open.
      - Magic has no inductor extraction in this kit.
@@ -161,11 +168,12 @@ S2 has not been run, because the startup bench is not built yet.
      - covered by
    * - S1
      - The varactor's gate has no DC path, so vtune does not set its bias.
-     - ``make review``, tt, code 3: with the gate held at vtune as leakage would hold
-       it, the frequency is 2528.2 MHz at both tune ends.
+     - ``make review``, tt, code 3, on the common-source stage: with both gates held at
+       vtune as leakage would hold them, the frequency is 2570.6 MHz at both tune ends.
      - high
-     - RV, 52 kOhm of rppd, holds the gate at vdd in the schematic and the layout.
-     - ``make review``: as drawn the same runs give 2449.8 and 2519.3 MHz. The tune
+     - RVD and RVG, 100 squares of rppd each, hold the gates at vdd in the schematic
+       and the layout.
+     - ``make review``: as drawn the same runs give 2490.8 and 2568.7 MHz. The tune
        bench's coverage row fails if a code stops tuning.
    * - S2
      - A supply step rings the tank above 90 % of its amplitude, so a slow start can
@@ -180,9 +188,9 @@ S2 has not been run, because the startup bench is not built yet.
    * - S3
      - The spiral's resistance had no temperature dependence, so the hot corners see
        too high a Q.
-     - ``make review``, ss_hot, code 7, vtune 0: with the metal's temperature
-       coefficients removed from a copy of the model, the open loop gives +0.21 dB,
-       where the model gives -0.16 dB.
+     - ``make review``, ss_hot, code 7, vtune 0, on the common-source stage: with the
+       metal's temperature coefficients removed from a copy of the model, the open loop
+       gives 4.04 dB, where the model gives 3.57 dB.
      - high
      - The metal resistance and its skin depth follow the circuit temperature (tc1 and
        tc2 on the model's resistors and inductors).
@@ -212,7 +220,8 @@ Found while sizing the first cut
        about 9.3 nH, and 13.0 Ohm at DC once the TopMetal1 underpasses and vias are
        counted (the spiral deck of ``make handcheck``).
      - medium
-     - The first cut uses 6 turns, w = 8 um, d = 143.5 um, for 10.1 nH.
+     - The first cut used 6 turns, w = 8 um, d = 143.5 um, for 10.1 nH. The
+       common-source stage uses 6 turns, w = 8 um, d = 210 um, for 15.4 nH.
      - tests/spiral.test: L within 1 % of a hand calculation of the formula, and within
        10 % of the current-sheet expression.
    * - R2
@@ -221,9 +230,103 @@ Found while sizing the first cut
        x = gm Rp, at most sqrt(x) / 2. At x = 7 that is 2.4 dB, where gm Rp / 4
        promises 4.9 dB.
      - high
-     - A 3 dB gain margin needs gm Rp of at least 8 before other losses (the design
-       notes, Hand sizing). The first cut cannot get there, and the plan moves to a
-       common-source stage opened at M1's gate.
-     - The openloop bench's gm_min_db on the extracted netlist (``make extracted``):
-       -0.26 dB at ss_hot to 1.07 dB at ff_cold, against 3 dB. The row stays unmet in
-       signoff/pending.
+     - The first cut could not get a 3 dB gain margin. Retired with it: the plan's
+       common-source stage reads x n (1 - n) (finding R2.1).
+     - The first cut's openloop bench on its extracted netlist (``make extracted`` at
+       commit dbb2dbe): -0.26 dB at ss_hot to 1.07 dB at ff_cold, against 3 dB.
+
+Round 2: the common-source stage
+--------------------------------
+
+These findings come from the design review of the architecture, round 2, which moved
+the design to the common-source stage. Its failing cases are the review's own runs,
+as that document reports them, and are not repeated in this repository. The column
+"covered by" names the test or make target that prints each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - The common-gate loop's gain is capped by its own input conductance.
+     - tt, code 7, vtune 0, schematic: the source-break G read 0.60 dB, and the first
+       cut did not start at ss_hot, code 7.
+     - high
+     - Common-source M1 with the spiral floating between drain and gate, the loop
+       opened at the gate, where G = x n (1 - n).
+     - ``make extracted``: gm_min_db of 3.66 dB (ss_hot) to 5.70 dB (ff_cold) on the
+       extracted netlist. tests/handcheck.test, handcheck-1.1: the hand model of
+       x n (1 - n) with the Cgd term within 1.5 dB of the bench's G at tt.
+       tests/openloop.test, openloop-4.3: an ideal Pierce reads x n (1 - n) within
+       0.5 dB.
+   * - R2.2
+     - A bank on a tap node tunes by n^2 and pulls n with the code.
+     - With the bank on d, 55 fF units gave 8.1 % of range at tt where 13 % is needed,
+       and n moved from 0.53 to 0.41 over the codes.
+     - high
+     - Bank units and the varactor across the spiral, between out and outb.
+     - ``make extracted``: cover_margin_mhz of 23.3 MHz (tt_hot) to 30.9 MHz (ff_cold).
+       ``make review``: the tuning curves of codes 0, 3 and 7 at tt.
+   * - R2.3
+     - The Pierce at n = 1/2 misses the swing row at ss_hot.
+     - n near 1/2 and about 280 uA at ss_hot gave 85 to 166 mV at the drain.
+     - high
+     - n of 0.55 from the tap capacitors, a 17 nH spiral with 2.15 kOhm across at
+       85 C, and 290 uA at ss_hot under the 400 uA ceiling of ff_hot.
+     - ``make extracted``: swing_min_mv of 232.3 mV (ss_hot) to 328.8 mV (ff_cold).
+       tests/handcheck.test, handcheck-2.1: I1 Rp n^2 within 1.5 dB of the closed
+       loop's swing at tt.
+   * - R2.4
+     - Ps read on the opened bench is 2 to 2.4 times too high.
+     - With port 2's reference on g, Re(Y) at d read 4.81 mS against 2.03 mS with a
+       replica of M1's gate on g.
+     - medium
+     - Ps from the fundamentals of d's voltage and M1's drain current over the tune
+       bench's settled cycles.
+     - Not built yet: the Leeson estimate.
+   * - R2.5
+     - fc cannot be read on the opened bench.
+     - The opened bench's noise at d had a notch at 501 kHz and a peak at 1.41 MHz
+       from its choke and blocks.
+     - medium
+     - fc from ``.noise`` on the closed loop at its bias point.
+     - Not built yet: the Leeson estimate.
+   * - R2.6
+     - A varactor pair whose inner node sits on the vtune pin loads each tap node.
+     - With the wells on the ideal vtune source, each device loads its own tap node by
+       n^2 or (1 - n)^2.
+     - medium
+     - The rppd RT feeds the pair's well node from vtune, so the node floats at the
+       oscillation frequency.
+     - ``make review``: each code tunes across 0 to 1.2 V. The tune bench's range per
+       code in ``make extracted``.
+   * - R2.7
+     - A varactor pair with its gates on d and g tunes the wrong way and not
+       monotonically.
+     - Gates on d and g at about 0.45 V: code 3 read 2474, 2479, 2480, 2420 and
+       2405 MHz at 0, 0.3, 0.6, 0.9 and 1.2 V.
+     - medium
+     - The gates couple through the cap_cmim blocks CVD and CVG and sit at vdd through
+       RVD and RVG.
+     - ``make review``: codes 0, 3 and 7 at tt rise monotonically at 0.2 V steps
+       (code 3 from 2490.8 to 2568.7 MHz on the schematic).
+   * - R2.8
+     - M1's gate-drain capacitance makes G fall short of x n (1 - n).
+     - A model of a 200 um M1 at 0.4 um (Cgd 83 fF) put its cost at about 4.5 dB.
+     - medium
+     - M1 at the kit's least length, 0.13 um.
+     - ``make handcheck``: the Cgd term is -3.76 dB at tt, code 3, vtune 0.6 V, for
+       53.5 fF. tests/handcheck.test, handcheck-1.1 and 1.2.
+   * - R2.9
+     - The crossing count rejects every wide sweep of the Pierce.
+     - Every wide sweep had a rising crossing at 4 to 7 GHz at -46 to -66 dB.
+     - high
+     - Only crossings where |G| exceeds 0 dB are counted.
+     - tests/loop.test: loop-3.6 (a rising crossing below 0 dB is not counted),
+       loop-3.7 (one above 0 dB still counts) and loop-3.8.

@@ -5,26 +5,30 @@ by the open-loop two-port method, and for signing it off. The circuits are xsche
 schematics and KLayout Python layouts of the project, the simulator is ngspice, and the
 sign-off is the machine's `signoff` command.
 
-This release holds osc2g4's first cut, a common-gate stage, with its schematic, layout,
-extracted netlist, tune and openloop benches and its tests. It does not meet the swing
-and gain margin rows yet, and signoff/pending lists every row and part that is still
-open. The passive mixer that the oscillator drives, mix2g4, has its locked limits file
-but no circuit yet.
+This release holds osc2g4 as a common-source stage, with its schematic, layout,
+extracted netlist, tune and openloop benches and its tests. On the extracted netlist it
+meets the current, coverage, gain margin and swing rows at all seven corners, by the
+benches that `make extracted` runs, and signoff/pending lists every row and part that
+is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
+limits file but no circuit yet.
 
 ## The design
 
-osc2g4 is a common-gate LC oscillator. The spiral runs from vdd to the tank node, which
-is also the output. A capacitive tap feeds the tank back into the source of the sustaining
-device, whose current a mirror sets. A 3-bit switched capacitor bank and a MOS varactor
-tune it. doc/design_notes.rst gives the hand sizing and the figures of the first cut,
-doc/design_review.rst the review findings and their covering runs.
+osc2g4 is a common-source LC oscillator, the Pierce circuit. The spiral floats between
+the sustaining device's drain (out) and gate (outb), each end with its capacitor to
+vss, so out and outb swing in antiphase. A PMOS current source mirrors a small
+reference into the drain. A 3-bit switched capacitor bank and an anti-series MOS
+varactor pair sit across the spiral and tune it. doc/design_notes.rst gives the hand
+sizing and the figures at the seven corners, doc/design_review.rst the review findings
+and their covering runs.
 
 | pin | use |
 |---|---|
 | vdd, vss | 1.2 V supply |
 | b0, b1, b2 | bank code, 0 or 1.2 V, b2 the most significant bit |
 | vtune | varactor control, 0 to 1.2 V |
-| out | tank node, to the mixer gates (50 fF) |
+| out | drain side of the resonator, to the mixer (50 fF) |
+| outb | gate side of the resonator, antiphase output (50 fF) |
 
 ## Tools
 
@@ -65,9 +69,10 @@ job exists, this is the main job.
 The design notes, Timing, give how long each of these takes.
 
 `make build` writes the netlists to build/netlist/, the layout to build/gds/osc2g4.gds
-and the extracted netlist to build/extract/osc2g4.spice. `make handcheck` runs the
-first cut's open-loop AC deck, closed-loop kick and spiral deck at the typical corner,
-and `make review` the runs of the second review's cases.
+and the extracted netlist to build/extract/osc2g4.spice. `make handcheck` runs the hand
+check of the loop at the typical corner (the loop opened at M1's gate, a kick, the
+resonator alone, its linear model and the spiral), and `make review` the tuning curves,
+the review cases and the spiral, finger and wiring runs of the design notes.
 
 `make extracted` runs the tune and openloop benches on the extracted netlist at the
 seven corners and prints their row figures. The per-code figures that it does not print
@@ -98,7 +103,7 @@ runs `make extracted` in its place.
 | lib/errvo/ | the tool's Tcl packages |
 | xschem/ | schematics, symbols and the project's xschemrc |
 | spice/ | the spiral model, hand-check and review decks |
-| layout/ | osc2g4.py, the size file osc2g4.sizes that the schematic reads too, and extract.py |
+| layout/ | osc2g4.py (the floorplan), sg13g2.py (helpers any cell can use), the size file osc2g4.sizes that the schematic reads too, and extract.py |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | tcltest suites, cases/ (the project's inputs) and faults/ (planted faults) |
 | doc/ | design notes and the review table |
