@@ -4,6 +4,7 @@ apply {{dir} {
         errvo::complex complex.tcl
         errvo::config config.tcl
         errvo::coverage coverage.tcl
+        errvo::leeson leeson.tcl
         errvo::loop loop.tcl
         errvo::netlist netlist.tcl
         errvo::ngspice ngspice.tcl
