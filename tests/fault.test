@@ -1,0 +1,155 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require errvo::ngspice
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-fault-[pid]]
+file mkdir $scratch
+set faults [file join $root tests faults]
+set temperatures {-20 27 85}
+
+# spiral geometry from the size file, in metres
+proc spiral_geometry {} {
+    set in [open [file join $::root layout osc2g4.sizes] r]
+    set text [read $in]
+    close $in
+    set geometry {}
+    foreach {key name scale} {spiral_w w 1e-6 spiral_s s 1e-6 spiral_d d 1e-6 spiral_turns nr_r 1} {
+        if {![regexp -line "^$key\\s+(\\S+)" $text -> value]} {
+            error "layout/osc2g4.sizes has no $key"
+        }
+        lappend geometry $name [expr {$value*$scale}]
+    }
+    return $geometry
+}
+
+# A copy of the tree's spiral model with a fault applied. --fuzz=0 makes any
+# change to the lines around a hunk fail the patch instead of applying it nearby.
+proc patched_model {name patch} {
+    set folder [file join $::scratch $name]
+    file mkdir [file join $folder spice]
+    file copy -force [file join $::root spice spiral.lib] [file join $folder spice spiral.lib]
+    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --reject-file=- --no-backup-if-mismatch \
+            -d $folder -i $patch 2>@1} output]} {
+        regsub {\s*child process exited abnormally$} $output "" output
+        error "[file tail $patch] does not apply to spice/spiral.lib: $output"
+    }
+    return [file join $folder spice spiral.lib]
+}
+
+# The spiral across both ends with the substrate grounded, as it floats in the
+# tank. The floating pair needs a DC path for its operating point, and 1 GOhm
+# from b to ground moves Q across by less than 1 ppm.
+proc spiral_deck {model} {
+    set parameters {}
+    dict for {name value} [spiral_geometry] {
+        lappend parameters $name=$value
+    }
+    set omega {2*pi*2.44e9}
+    return [join [list "spiral across both ends" \
+        ".include $model" \
+        "xacross a b 0 inductor2 $parameters" \
+        "iacross b a dc 0 ac 1" \
+        "rhold b 0 1e9" \
+        ".control" \
+        "foreach temperature $::temperatures" \
+        "  option temp = \$temperature" \
+        "  ac lin 1 2.44e9 2.44e9" \
+        "  let z_across = v(a) - v(b)" \
+        "  let q_across = imag(z_across)/real(z_across)" \
+        "  let l_across_nh = imag(z_across)/($omega)*1e9" \
+        "  echo spiral \$temperature \$&q_across \$&l_across_nh" \
+        "end" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Q and L across of each model at each temperature, from one pair of runs for the whole file
+proc spiral_figures {} {
+    if {[info exists ::figures]} {
+        return $::figures
+    }
+    set models [dict create \
+        original [file join $::root spice spiral.lib] \
+        patched [patched_model half_spiral_q [file join $::faults half_spiral_q.patch]]]
+    set folders {}
+    dict for {name model} $models {
+        lappend folders [errvo::ngspice::prepare [file join $::scratch run_$name] [spiral_deck $model]]
+    }
+    errvo::ngspice::simulate $folders 2
+    set figures {}
+    foreach name [dict keys $models] folder $folders {
+        set in [open [file join $folder run.log] r]
+        set log [read $in]
+        close $in
+        foreach temperature $::temperatures {
+            if {![regexp -line "^spiral $temperature (\\S+) (\\S+)\\s*$" $log -> q_across l_across_nh]} {
+                error "the $name run printed no figures at $temperature C, see $folder"
+            }
+            dict set figures $name $temperature [dict create q_across $q_across l_across_nh $l_across_nh]
+        }
+    }
+    set ::figures $figures
+    return $figures
+}
+
+proc across_check {temperature key fraction tolerance} {
+    set figures [spiral_figures]
+    set value [dict get $figures patched $temperature $key]
+    set expected [expr {$fraction*[dict get $figures original $temperature $key]}]
+    if {abs($value - $expected) <= $tolerance*abs($expected)} {
+        return ok
+    }
+    set off [expr {100*($value/$expected - 1)}]
+    return "patched [format %.4f $value], expected [format %.4f $expected], [format %+.2f $off] %"
+}
+
+test fault-header-1 {every planted fault opens with the statement that it is a deliberate test bug} -body {
+    set found {}
+    foreach patch [lsort [glob -directory $faults *.patch]] {
+        set in [open $patch r]
+        set first [gets $in]
+        close $in
+        if {![string match "deliberate test bug: *" $first]} {
+            lappend found "[file tail $patch]: $first"
+        }
+    }
+    set found
+} -result {}
+
+test fault-half_spiral_q-1 {the half_spiral_q patch applies to the current spiral model} -body {
+    file exists [patched_model applies [file join $faults half_spiral_q.patch]]
+} -result 1
+
+# The expected values come from a second simulation. The same deck runs on the
+# unpatched spice/spiral.lib and on the patched copy, and half the unpatched
+# model's Q across at the same temperature is the expected Q. The model scales
+# its metal resistance with temperature, so each temperature is checked.
+test fault-half_spiral_q-2 {Q across at 2.44 GHz and -20 C is half the unpatched model's within 5 %} -body {
+    across_check -20 q_across 0.5 0.05
+} -result ok
+
+test fault-half_spiral_q-3 {Q across at 2.44 GHz and 27 C is half the unpatched model's within 5 %} -body {
+    across_check 27 q_across 0.5 0.05
+} -result ok
+
+test fault-half_spiral_q-4 {Q across at 2.44 GHz and 85 C is half the unpatched model's within 5 %} -body {
+    across_check 85 q_across 0.5 0.05
+} -result ok
+
+# The expected inductance is the unpatched model's, from the same second simulation.
+test fault-half_spiral_q-5 {L across at 2.44 GHz and -20 C equals the unpatched model's within 1 %} -body {
+    across_check -20 l_across_nh 1.0 0.01
+} -result ok
+
+test fault-half_spiral_q-6 {L across at 2.44 GHz and 27 C equals the unpatched model's within 1 %} -body {
+    across_check 27 l_across_nh 1.0 0.01
+} -result ok
+
+test fault-half_spiral_q-7 {L across at 2.44 GHz and 85 C equals the unpatched model's within 1 %} -body {
+    across_check 85 l_across_nh 1.0 0.01
+} -result ok
+
+file delete -force $scratch
+cleanupTests
