@@ -136,15 +136,17 @@ test openloop-1.6 {the reference impedance is the magnitude of the input impedan
     list [format %.2f [dict get $found z0]] [format %.2f [dict get $found zin]]
 } -result {577.35 577.35}
 
-# made-up results of the 16 runs, gain margin 2 + 0.1 code + 0.05 end dB
-proc results {{margins {}}} {
+# made-up results of the 16 runs, gain margin 2 + 0.1 code + 0.05 end dB and Leeson
+# estimate -100 + 0.2 code + 0.1 end dBc/Hz, where margins and estimates give none
+proc results {{margins {}} {estimates {}}} {
     set results {}
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
             set name c${code}_v$end
             set gm [expr {[dict exists $margins $name] ? [dict get $margins $name] : 2 + 0.1 * $code + 0.05 * $end}]
+            set leeson [expr {[dict exists $estimates $name] ? [dict get $estimates $name] : -100 + 0.2 * $code + 0.1 * $end}]
             dict set results $name [dict create state ok gm_db $gm f0 [expr {2.4e9 + 1e7 * $code}] s21_gm_db 1.5 me_db 0.2 \
-                dphi_dw -3e-10 ql 2.3 k 4.2 b1 0.7 d 0.21 z0 108.0]
+                dphi_dw -3e-10 ql 2.3 k 4.2 b1 0.7 d 0.21 z0 108.0 nf_db 8.5 fc 2.5e6 ps 80e-6 leeson_dbc $leeson]
         }
     }
     return $results
@@ -154,14 +156,51 @@ test openloop-2.1 {the least gain margin, wherever it lies} -body {
     set first [figures [join [errvo::openloop::report [results {c0_v0 1.2 c7_v1 1.4}]] \n]]
     set second [figures [join [errvo::openloop::report [results {c0_v0 1.4 c7_v1 1.2}]] \n]]
     list [dict get $first gm_min_db] [dict get $second gm_min_db] [dict size $first] [dict get $first f0_c3_v1_mhz]
-} -result {1.200 1.200 161 2430.000}
+} -result {1.200 1.200 226 2430.000}
 
-test openloop-2.2 {a loop that cannot oscillate prints its gain margin alone, and the row fails by it} -body {
+# The highest estimate is the worst. Ps of 80 uW is 10 log(0.08) = -10.969 dBm.
+test openloop-2.1.1 {the highest Leeson estimate, wherever it lies, with its inputs} -body {
+    set first [figures [join [errvo::openloop::report [results {} {c0_v0 -96.5 c7_v1 -97.2}]] \n]]
+    set second [figures [join [errvo::openloop::report [results {} {c0_v0 -97.2 c7_v1 -96.5}]] \n]]
+    list [dict get $first leeson_max_dbc] [dict get $second leeson_max_dbc] [dict get $first leeson_c7_v1_dbc] \
+        [dict get $first nf_c3_v1_db] [dict get $first fc_c3_v1_mhz] [dict get $first ps_c3_v1_dbm]
+} -result {-96.500 -96.500 -97.200 8.500 2.5000 -10.969}
+
+# The limits file's row: leeson_max_dbc at most -95 dBc/Hz, which signoff reads as
+# passing where the figure is not above the bar. -94.99 is above it and -95.01 below.
+test openloop-2.1.2 {an estimate just past -95 dBc/Hz on either side decides the row} -body {
+    set limits [errvo::config::load [file join $root signoff osc2g4.limits.toml]]
+    foreach row [dict get $limits spec] {
+        if {[dict get $row figure] eq "openloop.leeson_max_dbc"} {
+            set bar [dict get $row max]
+        }
+    }
+    set verdicts {}
+    foreach worst {-94.99 -95.01} {
+        set printed [figures [join [errvo::openloop::report [results {} [list c4_v1 $worst]]] \n]]
+        set figure [dict get $printed leeson_max_dbc]
+        lappend verdicts $figure [expr {$figure <= $bar ? "passes" : "fails"}]
+    }
+    list $bar {*}$verdicts
+} -result {-95 -94.990 fails -95.010 passes}
+
+test openloop-2.2 {a loop that cannot oscillate prints its gain margin and a Leeson figure of 0, and the rows fail by them} -body {
     set results [results]
-    dict set results c5_v1 [dict create state none gm_db -2.5 message {the loop phase never crosses zero}]
+    dict set results c5_v1 [dict create state none gm_db -2.5 message {the loop phase never crosses zero} leeson_dbc 0.0]
     set printed [figures [join [errvo::openloop::report $results] \n]]
-    list [dict get $printed gm_c5_v1_db] [dict exists $printed f0_c5_v1_mhz] [dict get $printed gm_min_db] [dict size $printed]
-} -result {-2.500 0 -2.500 152}
+    list [dict get $printed gm_c5_v1_db] [dict exists $printed f0_c5_v1_mhz] [dict get $printed gm_min_db] \
+        [dict get $printed leeson_c5_v1_dbc] [dict exists $printed nf_c5_v1_db] [dict get $printed leeson_max_dbc] [dict size $printed]
+} -result {-2.500 0 -2.500 0.000 0 0.000 214}
+
+test openloop-2.2.1 {a loop with a phase zero but no carrier prints no F, fc or Ps} -body {
+    set results [results]
+    dict set results c3_v0 [dict remove [dict get $results c3_v0] nf_db fc ps]
+    dict set results c3_v0 gm_db -0.4
+    dict set results c3_v0 leeson_dbc 0.0
+    set printed [figures [join [errvo::openloop::report $results] \n]]
+    list [dict get $printed ql_c3_v0] [dict exists $printed ps_c3_v0_dbm] [dict get $printed leeson_c3_v0_dbc] \
+        [dict get $printed leeson_max_dbc] [dict size $printed]
+} -result {2.300 0 0.000 0.000 223}
 
 test openloop-2.3 {the gain margin of a loop without a phase zero is the gain nearest one, at most 0 dB} -body {
     set wide [dict create frequency {1e9 2e9 3e9} s [list {{0 0} {0 0} {0 2} {0 0}} {{0 0} {0 0} {1.2 1.2} {0 0}} {{0 0} {0 0} {2 0.3} {0 0}}]]
@@ -177,7 +216,7 @@ test openloop-2.4 {a run whose S21 has no phase zero prints the rest of its figu
     dict set results c2_v0 s21_message {S21 at 108 Ohm has no phase zero to read}
     set printed [figures [join [errvo::openloop::report $results] \n]]
     list [dict exists $printed s21_gm_c2_v0_db] [dict exists $printed me_c2_v0_db] [dict get $printed ql_c2_v0] [dict size $printed]
-} -result {0 0 2.300 159}
+} -result {0 0 2.300 224}
 
 test openloop-3.1 {the kit nokit is refused} -body {
     errvo openloop --kit nokit
@@ -347,8 +386,11 @@ test openloop-5.4 {the bench on a cell of too little gain exits zero and fails t
     set weak [write weak.spice $text]
     lassign [bench weak [file join $root build netlist tb_osc2g4.spice] [header] $weak] code output errors
     set printed [figures $output]
-    list $code [expr {[dict get $printed gm_min_db] <= 0}] [dict size $printed] [regexp -all {errvo: run c\d_v\d (has no carrier|cannot oscillate)} $errors]
-} -result {0 1 161 16}
+    set runs [lmap folder [glob -directory [file join $scratch weak run] -tails *] {expr {[string match *_wide $folder] ? [continue] : $folder}}]
+    list $code [expr {[dict get $printed gm_min_db] <= 0}] [dict get $printed leeson_max_dbc] [dict size $printed] \
+        [regexp -all {errvo: run c\d_v\d (has no carrier|cannot oscillate)} $errors] \
+        [llength [lsearch -all -glob $runs *_fine]] [lsearch -all -inline -regexp $runs {_(noise|closed)$}]
+} -result {0 1 0.000 178 16 16 {}}
 
 test openloop-5.5 {a failed simulation makes the bench exit non-zero} -constraints {ngspice schematic} -body {
     set in [open $schematic r]
@@ -362,10 +404,11 @@ test openloop-5.5 {a failed simulation makes the bench exit non-zero} -constrain
 # the names of every figure that the bench prints where all 16 runs oscillate and S21
 # has a phase zero
 proc names {} {
-    set names gm_min_db
+    set names {gm_min_db leeson_max_dbc}
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
-            foreach pattern {gm_%s_db f0_%s_mhz s21_gm_%s_db me_%s_db dphi_dw_%s_ps ql_%s k_%s b1_%s d_%s z0_%s_ohm} {
+            foreach pattern {gm_%s_db f0_%s_mhz s21_gm_%s_db me_%s_db dphi_dw_%s_ps ql_%s k_%s b1_%s d_%s z0_%s_ohm
+                    nf_%s_db fc_%s_mhz ps_%s_dbm leeson_%s_dbc} {
                 lappend names [format $pattern c${code}_v$end]
             }
         }
@@ -390,11 +433,11 @@ proc standalone {netlist name} {
 
 test openloop-6.1 {the bench on the schematic netlist at tt names every figure} -constraints {ngspice schematic} -body {
     standalone $schematic bench-schematic
-} -result {0 161 {} {}}
+} -result {0 226 {} {}}
 
 test openloop-6.2 {the bench on the extracted netlist at tt names every figure} -constraints {ngspice schematic extracted} -body {
     standalone $extracted bench-extracted
-} -result {0 161 {} {}}
+} -result {0 226 {} {}}
 
 set designed {f0_mhz gm_db s21_gm_db me_db f_s21_mhz dphi_dw_ps ql k b1 d z0_ohm zin_ohm idd_ua}
 

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide errvo::netlist 0.1
 
 namespace eval errvo::netlist {
-    namespace export cards load combine subcircuits words parameters elements breakloop
+    namespace export cards load combine subcircuits words parameters elements breakloop meter
 }
 
 # The cards of a SPICE text: continuation lines joined, comment lines and inline
@@ -303,7 +303,8 @@ proc errvo::netlist::elements {list cell} {
 #   through   terminals and the model of an element that joins each to the terminal's net
 # Options: -name (the opened cell, which the result adds after the cards) and -net
 # (the new net). Gives a dict of cards, cell, ports (the cell's, then the labelled net
-# where it is no port, then the new net), label, net, device and terminal.
+# where it is no port, then the new net), label, net, device, terminal and order (the
+# device's terminals in the order of its nodes).
 proc errvo::netlist::breakloop {list cell rule args} {
     set options [dict create -name ${cell}_open -net break]
     foreach {option value} $args {
@@ -384,7 +385,7 @@ proc errvo::netlist::breakloop {list cell rule args} {
                 }
             }
             if {$match} {
-                lappend found [list $element [lsearch -exact $order $terminal] $target]
+                lappend found [list $element [lsearch -exact $order $terminal] $target $order]
                 break
             }
         }
@@ -408,7 +409,7 @@ proc errvo::netlist::breakloop {list cell rule args} {
         set names [lmap entry $found {dict get [lindex $entry 0] name}]
         error "[llength $found] devices of $cell ([join $names {, }]) meet the rule of the $place, so the break point is not one"
     }
-    lassign [lindex $found 0] device position target
+    lassign [lindex $found 0] device position target order
     set name [dict get $device name]
     if {$target ne $label} {
         error "the $terminal of $name in $cell is on net '$target', not on the labelled net $label; the net needs that label"
@@ -459,7 +460,68 @@ proc errvo::netlist::breakloop {list cell rule args} {
         }
     }
     return [dict create cards $result cell $opened ports [concat $ports $extra] label $label net $net \
-        device [dict get $device name] terminal $terminal]
+        device [dict get $device name] terminal $terminal order $order]
+}
+
+# The cards with a 0 V source in series with one terminal of the device that the loop
+# break's rule finds. The source sits inside the cell between the terminal, which moves
+# to a new net, and the terminal's own net, so its current is the current out of the
+# terminal into that net. Options: -source (the source's name) and -net (the new net).
+# Gives a dict of cards, device, terminal, node (the terminal's own net), source and net.
+proc errvo::netlist::meter {list cell rule terminal args} {
+    set options [dict create -source vmeter -net meter]
+    foreach {option value} $args {
+        if {$option ni {-source -net}} {
+            error "unknown option $option of the meter"
+        }
+        dict set options $option [string tolower $value]
+    }
+    set source [dict get $options -source]
+    set net [dict get $options -net]
+    if {[string index $source 0] ne "v"} {
+        error "the meter's source $source needs a name that begins with v"
+    }
+    set terminal [string tolower $terminal]
+    set cell [string tolower $cell]
+    set found [breakloop $list $cell $rule]
+    set order [dict get $found order]
+    set position [lsearch -exact $order $terminal]
+    if {$position < 0} {
+        error "the meter names a terminal $terminal, which is none of the terminals [join $order {, }]"
+    }
+
+    # the device, and names that the cell must not have already
+    set nets [dict get [subcircuits $list] $cell]
+    set device {}
+    foreach element [elements $list $cell] {
+        lappend nets {*}[dict get $element nodes]
+        if {[dict get $element name] eq $source} {
+            error "subcircuit $cell has an element $source already, so the meter can't add it"
+        }
+        if {[dict get $element name] eq [dict get $found device]} {
+            set device $element
+        }
+    }
+    if {$net in $nets} {
+        error "subcircuit $cell has a net $net already, so the meter can't add it"
+    }
+    set node [lindex [dict get $device nodes] $position]
+
+    set result {}
+    set index -1
+    foreach card $list {
+        incr index
+        if {$index != [dict get $device card]} {
+            lappend result $card
+            continue
+        }
+        lassign $card number line
+        set words [dict get $device words]
+        lappend result [list $number [join [lreplace $words $position+1 $position+1 $net]]] \
+            [list $number "$source $net $node 0"]
+    }
+    return [dict create cards $result device [dict get $device name] terminal $terminal node $node \
+        source $source net $net]
 }
 
 # Whether an element of the model, other than the device, has both nodes among its own.

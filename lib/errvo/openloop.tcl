@@ -2,12 +2,16 @@ package require Tcl 8.6
 package require errvo::bench
 package require errvo::complex
 package require errvo::config
+package require errvo::leeson
 package require errvo::loop
 package require errvo::netlist
 package require errvo::ngspice
 package require errvo::sparam
 package require errvo::testbench
+package require errvo::tune
 package require errvo::twoport
+package require errvo::wave
+package require errvo::wrdata
 package provide errvo::openloop 0.1
 
 namespace eval errvo::openloop {
@@ -21,6 +25,17 @@ namespace eval errvo::openloop {
     # open over the sweep and only holds the gate's DC level. Keep the DC blocks at
     # 1 uF: 1 F blocks spoil the matrix, and the phase of G then jumps by some 0.03
     # degrees from point to point, which puts 20 % of noise on the phase slope.
+    #
+    # The Leeson estimate is taken offset from f0. Its Ps comes from a meter, a 0 V
+    # source in series with the terminal of M1 that the meter names, in a closed-loop
+    # transient of the tune bench. F is read at f0 within band either way, at the
+    # labelled net g, with M1's gate held at AC ground through its block and port 2's
+    # reference on g: a load on the output net scales every contribution alike, so the
+    # port reference cannot move F. The resonator's own noise is that of the elements
+    # of the resonator's models that are reached from its nets through such elements
+    # alone, stopping at the cell's other ports. fc is fitted from start to stop at
+    # points a decade, and a spectrum that rises by more than rise from one point to
+    # the next has no corner to read.
     variable settings {
         cell osc2g4
         testbench build/netlist/tb_osc2g4.spice
@@ -48,6 +63,11 @@ namespace eval errvo::openloop {
         ceiling 10e3
         choke 1e-3
         block 1e-6
+        meter {terminal drain source vmeter net meter}
+        resonator {models {inductor2 cap_cmim rppd} nets {out outb}}
+        offset 1e6
+        band 1e-3
+        flicker {start 1e3 stop 100e6 points 10 rise 0.01}
     }
     variable usage "usage: errvo openloop \[--corner NAME\] \[--code 0-7\] \[--vtune VOLTS\] \[--netlist FILE\] \[--kit NAME\] \[--dir FOLDER\]"
 }
@@ -62,8 +82,10 @@ proc errvo::openloop::Break {circuit} {
 # The deck of one run: the testbench around the opened cell (or the closed one where
 # opened is empty), the levels (a dict of b0, b1, b2 and vtune), an .op that prints
 # the supply current into op.txt, and where sweep is {start stop points} an .sp sweep
-# with ports of reference z0 that writes sp.dat.
-proc errvo::openloop::deck {circuit testbench opened levels sweep z0 title} {
+# with ports of reference z0 that writes sp.dat. Where noise gives a frequency, the
+# deck runs .noise there instead, with port 1 an ideal source and port 2 a source
+# behind a resistor of z0, and writes the noise at the labelled net into noise.raw.
+proc errvo::openloop::deck {circuit testbench opened levels sweep z0 title {noise {}}} {
     variable settings
     set lines [list "* $title"]
     set cards [expr {$opened eq "" ? [dict get $circuit cards] : [dict get $opened cards]}]
@@ -121,15 +143,32 @@ proc errvo::openloop::deck {circuit testbench opened levels sweep z0 title} {
     # choke, and ports through the bench's DC blocks
     if {$opened ne ""} {
         set block [dict get $settings block]
-        lappend lines "Lchoke $output $input [dict get $settings choke]" \
-            "Cport1 port1 $input $block" "Vport1 port1 0 dc 0 ac 1 portnum 1 z0 $z0" \
-            "Cport2 port2 $output $block" "Vport2 port2 0 dc 0 ac 1 portnum 2 z0 $z0"
+        lappend lines "Lchoke $output $input [dict get $settings choke]" "Cport1 port1 $input $block"
+        if {$noise eq ""} {
+            lappend lines "Vport1 port1 0 dc 0 ac 1 portnum 1 z0 $z0" \
+                "Cport2 port2 $output $block" "Vport2 port2 0 dc 0 ac 1 portnum 2 z0 $z0"
+        } else {
+            # Hold M1's gate at AC ground for the noise run: a reference resistor there
+            # feeds d back to the gate through Cgd, and F then moves by about 1 dB
+            # between 20 and 200 Ohm.
+            lappend lines "Vport1 port1 0 dc 0 ac 1" \
+                "Cport2 port2 $output $block" "Rport2 port2 port2_reference $z0" "Vport2 port2_reference 0 dc 0 ac 1"
+        }
+    } elseif {$noise ne ""} {
+        error "the noise at f0 is read on the opened cell only"
     }
 
     lappend lines .control op "let supply_current = -i($supply)" "print supply_current > op.txt"
     if {[llength $sweep]} {
         lassign $sweep start stop points
         lappend lines [format "sp lin %d %.9g %.9g" $points $start $stop] {*}[errvo::sparam::commands sp.dat]
+    }
+    if {$noise ne ""} {
+        set band [dict get $settings band]
+        # the contributions of each device need a points-per-summary count, and more than one point
+        lappend lines [format "noise v(%s) vport2 lin 3 %.9g %.9g 1" $output \
+                [expr {$noise * (1 - $band)}] [expr {$noise * (1 + $band)}]] \
+            "setplot noise1" "set filetype=ascii" "write noise.raw"
     }
     lappend lines .endc .end
     return [join $lines \n]\n
@@ -148,6 +187,367 @@ proc errvo::openloop::current {folder} {
         error "the operating point file $file holds '[string trim $text]', not the supply current"
     }
     return $value
+}
+
+# The spectra that ngspice's write left in an ASCII raw file, as a dict of frequency
+# (a list in Hz) and vectors (a dict of name and list). Names may hold spaces.
+proc errvo::openloop::spectra {file} {
+    set text [errvo::wrdata::text $file "noise file"]
+    set lines [split $text \n]
+    set header [lsearch -exact $lines Variables:]
+    set start [lsearch -exact $lines Values:]
+    if {$header < 0 || $start < $header} {
+        error "the noise file $file is garbled: it has no list of variables before its values"
+    }
+    set count {}
+    set points {}
+    foreach line [lrange $lines 0 $header] {
+        regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+        regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string trim $flags] ne "real"} {
+            error "the noise file $file is garbled: its values are '[string trim $flags]', not real"
+        }
+    }
+    if {$count eq "" || $points eq ""} {
+        error "the noise file $file is garbled: it gives no count of variables or points"
+    }
+    set names {}
+    foreach line [lrange $lines $header+1 $start-1] {
+        set fields [split $line \t]
+        if {[llength $fields] < 4 || [lindex $fields 1] != [llength $names]} {
+            error "the noise file $file is garbled: '$line' is no line of its variables"
+        }
+        lappend names [lindex $fields 2]
+    }
+    if {[llength $names] != $count || [lindex $names 0] ne "frequency"} {
+        error "the noise file $file is garbled: it lists [llength $names] variables from '[lindex $names 0]', not $count from frequency"
+    }
+    set words [regexp -all -inline {\S+} [join [lrange $lines $start+1 end] " "]]
+    foreach word $words {
+        if {![string is double -strict $word] || $word != $word || abs($word) == Inf} {
+            error "the noise file $file is garbled: it holds '$word', which is not a finite number"
+        }
+    }
+    if {[llength $words] != $points * ($count + 1)} {
+        error "the noise file $file is garbled: it holds [llength $words] numbers, where $points points of $count variables take [expr {$points * ($count + 1)}]"
+    }
+    set vectors {}
+    for {set point 0} {$point < $points} {incr point} {
+        set first [expr {$point * ($count + 1)}]
+        if {[lindex $words $first] != $point} {
+            error "the noise file $file is garbled: its point $point is numbered [lindex $words $first]"
+        }
+        foreach name $names value [lrange $words $first+1 $first+$count] {
+            dict lappend vectors $name [expr {double($value)}]
+        }
+    }
+    return [dict create frequency [dict get $vectors frequency] vectors [dict remove $vectors frequency]]
+}
+
+# The elements of the cell whose noise is the resonator's own: those of the resonator's
+# models reached from its nets through such elements alone, stopping at the cell's
+# other ports.
+proc errvo::openloop::resonator {circuit} {
+    variable settings
+    set cell [string tolower [dict get $settings cell]]
+    set models [dict get $settings resonator models]
+    set start [dict get $settings resonator nets]
+    set ports [dict get $circuit ports]
+    set passive [lmap element [errvo::netlist::elements [dict get $circuit cards] $cell] {
+        expr {[dict get $element model] in $models ? $element : [continue]}
+    }]
+    set reached $start
+    set queue $start
+    set found {}
+    while {[llength $queue]} {
+        set queue [lassign $queue net]
+        foreach element $passive {
+            set name [dict get $element name]
+            if {$net ni [dict get $element nodes] || $name in $found} {
+                continue
+            }
+            lappend found $name
+            foreach node [dict get $element nodes] {
+                if {$node ni $reached && $node ni $ports} {
+                    lappend reached $node
+                    lappend queue $node
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# F in dB at frequency from the spectra of a noise run: the noise of every device of
+# the cell's instance over that of the resonator's own elements (own).
+proc errvo::openloop::factor {spectra instance own frequency} {
+    variable settings
+    set frequencies [dict get $spectra frequency]
+    set vectors [dict get $spectra vectors]
+    set point -1
+    set best Inf
+    set index 0
+    foreach f $frequencies {
+        if {abs($f - $frequency) < $best} {
+            set best [expr {abs($f - $frequency)}]
+            set point $index
+        }
+        incr index
+    }
+    if {$best > 0.5 * [dict get $settings band] * $frequency} {
+        error [format "the noise run has no point at %.6g Hz" $frequency]
+    }
+    if {![dict exists $vectors onoise_spectrum]} {
+        error "the noise run has no total output noise, onoise_spectrum"
+    }
+
+    # a device's total is a vector that does not extend another's name
+    set names [lsort [dict keys $vectors]]
+    set totals {}
+    foreach name $names {
+        if {![string match onoise_* $name] || $name eq "onoise_spectrum"} {
+            continue
+        }
+        set generator 0
+        foreach other $totals {
+            if {[string first "${other}_" $name] == 0 || [string first "$other " $name] == 0} {
+                set generator 1
+                break
+            }
+        }
+        if {!$generator} {
+            lappend totals $name
+        }
+    }
+
+    set all 0.0
+    set cell 0.0
+    set resonator 0.0
+    foreach name $totals {
+        set density [expr {[lindex [dict get $vectors $name] $point] ** 2}]
+        set all [expr {$all + $density}]
+        set path [split [string range $name 7 end] .]
+        if {[llength $path] < 3 || [lindex $path 1] ne $instance} {
+            continue
+        }
+        set cell [expr {$cell + $density}]
+        if {[lindex $path 2] in $own} {
+            set resonator [expr {$resonator + $density}]
+        }
+    }
+    set total [expr {[lindex [dict get $vectors onoise_spectrum] $point] ** 2}]
+    if {$total <= 0 || abs($all / $total - 1) > 0.01} {
+        error [format "the noise contributions add up to %.4g V^2/Hz, not to the total %.4g V^2/Hz" $all $total]
+    }
+    if {$resonator <= 0} {
+        error "no noise of the resonator's own elements ([join $own {, }]) reaches the output"
+    }
+    return [expr {10 * log10($cell / $resonator)}]
+}
+
+# The flicker corner in Hz of a noise spectrum at d (densities in V/sqrt(Hz)): the
+# least-squares fit of A/f + B to the power density, each point weighted by its own
+# size, gives fc = A/B. A spectrum that rises anywhere has no corner to read.
+proc errvo::openloop::corner {frequencies densities} {
+    variable settings
+    set rise [dict get $settings flicker rise]
+    if {[llength $frequencies] < 3 || [llength $frequencies] != [llength $densities]} {
+        error "the noise spectrum at d needs at least three points, each with a frequency"
+    }
+    set powers [lmap density $densities {expr {$density ** 2}}]
+    set before {}
+    foreach f $frequencies power $powers {
+        if {$power <= 0} {
+            error [format "the noise at d is %.4g V^2/Hz at %.6g Hz, where the reading needs a positive density" $power $f]
+        }
+        if {$before ne "" && $power > [lindex $before 1] * (1 + $rise)} {
+            error [format "the noise at d rises from %.4g to %.4g V^2/Hz between %.6g and %.6g Hz, so the spectrum is no sum of 1/f and white noise and has no flicker corner to read" \
+                [lindex $before 1] $power [lindex $before 0] $f]
+        }
+        set before [list $f $power]
+    }
+
+    # normal equations of the relative residuals (A/f + B)/S - 1
+    lassign {0.0 0.0 0.0 0.0 0.0} aa ab bb ra rb
+    foreach f $frequencies power $powers {
+        set u [expr {1.0 / ($f * $power)}]
+        set v [expr {1.0 / $power}]
+        set aa [expr {$aa + $u * $u}]
+        set ab [expr {$ab + $u * $v}]
+        set bb [expr {$bb + $v * $v}]
+        set ra [expr {$ra + $u}]
+        set rb [expr {$rb + $v}]
+    }
+    set determinant [expr {$aa * $bb - $ab * $ab}]
+    set a [expr {($ra * $bb - $rb * $ab) / $determinant}]
+    set b [expr {($aa * $rb - $ab * $ra) / $determinant}]
+    if {$a <= 0 || $b <= 0} {
+        error [format "the fit of A/f + B to the noise at d gives A = %.4g and B = %.4g, so there is no flicker corner" $a $b]
+    }
+    return [expr {$a / $b}]
+}
+
+# The power in W that a current delivers at a node, 1/2 Re(V I*), from the
+# fundamentals at frequency of the piecewise-linear waveforms from a to b.
+proc errvo::openloop::power {time voltage current a b frequency} {
+    lassign [Fundamental $time $voltage $a $b $frequency] vr vi
+    lassign [Fundamental $time $current $a $b $frequency] ir ii
+    return [expr {0.5 * ($vr * $ir + $vi * $ii)}]
+}
+
+# The phasor {real imaginary} of a waveform's component at frequency, (2/T) times
+# the integral of x exp(-j w t) from a to b, exact for each linear segment.
+proc errvo::openloop::Fundamental {time values a b frequency} {
+    if {$b <= $a || $a < [lindex $time 0] || $b > [lindex $time end]} {
+        error "the interval from $a to $b is empty or lies outside the waveform"
+    }
+    set w [expr {2 * acos(-1) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    set count [llength $time]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $time $i-1]
+        set t1 [lindex $time $i]
+        if {$t1 <= $a || $t1 == $t0} {
+            continue
+        }
+        if {$t0 >= $b} {
+            break
+        }
+        set x0 [lindex $values $i-1]
+        set slope [expr {([lindex $values $i] - $x0) / ($t1 - $t0)}]
+        foreach {edge sign} [list [expr {max($t0, $a)}] -1 [expr {min($t1, $b)}] 1] {
+            set x [expr {$x0 + $slope * ($edge - $t0)}]
+            set c [expr {cos($w * $edge)}]
+            set s [expr {sin($w * $edge)}]
+            set real [expr {$real + $sign * ($slope * $c / ($w * $w) + $x * $s / $w)}]
+            set imaginary [expr {$imaginary + $sign * ($x * $c / $w - $slope * $s / ($w * $w))}]
+        }
+    }
+    set scale [expr {2.0 / ($b - $a)}]
+    return [list [expr {$scale * $real}] [expr {$scale * $imaginary}]]
+}
+
+# The corner's temperature in kelvin, from the .temp card of the circuit.
+proc errvo::openloop::temperature {circuit} {
+    set found {}
+    foreach card [dict get $circuit cards] {
+        set words [errvo::netlist::words [lindex $card 1]]
+        if {[string tolower [lindex $words 0]] eq ".temp"} {
+            set found [lindex $words 1]
+        }
+    }
+    if {![string is double -strict $found]} {
+        error "the corner's header sets no .temp, so the Leeson estimate has no temperature"
+    }
+    return [expr {$found + 273.15}]
+}
+
+# The closed-loop deck of a code and tune end: the tune bench's transient with the
+# meter in series with M1's drain, after a .noise run at d at the bias point. The
+# noise run needs an input source with an AC value, which none of the testbench's
+# has, so the deck adds a current source of 0 A DC at d.
+proc errvo::openloop::closed {circuit testbench code end} {
+    variable settings
+    set meter [dict get $settings meter]
+    set found [errvo::netlist::meter [dict get $circuit cards] [dict get $settings cell] [dict get $settings break] \
+        [dict get $meter terminal] -source [dict get $meter source] -net [dict get $meter net]]
+    set metered [dict replace $circuit cards [dict get $found cards]]
+    set probes [errvo::tune::Probes $testbench $metered]
+    if {[dict exists $testbench elements iprobe]} {
+        error "the testbench has an element iprobe already, which the noise run at d needs"
+    }
+    set output [dict get $probes output]
+    set current "i(v.[dict get $testbench instance].[dict get $found source])"
+    set flicker [dict get $settings flicker]
+
+    # The deck's .save holds for the noise run too, which fails without the names of its vectors.
+    set extra [dict create cards [list "Iprobe 0 $output dc 0 ac 1"] vectors [list $current] \
+        save {onoise_spectrum onoise_total inoise_total} \
+        commands [list [format "noise v(%s) iprobe dec %d %.9g %.9g" $output [dict get $flicker points] \
+            [dict get $flicker start] [dict get $flicker stop]] "setplot noise1" "wrdata noise.dat onoise_spectrum"]]
+    return [errvo::tune::deck $metered $testbench $probes $code $end [dict get $errvo::tune::settings ikick] $extra]
+}
+
+# The carrier of a closed-loop run, and where it oscillates steadily, Ps from the
+# fundamentals of d's voltage and the meter's current over the tune bench's settled
+# cycles. A dict of state (as errvo::wave::oscillation gives it) and reason, and where
+# steady, from, to, frequency and ps.
+proc errvo::openloop::carrier {folder} {
+    lassign [errvo::wrdata::load [file join $folder tran.dat] 4] time output complement supply current
+    set tune $errvo::tune::settings
+    set found [errvo::wave::oscillation $time $output -cycles [dict get $tune cycles] \
+        -from [dict get $tune from] -floor [dict get $tune floor] -tolerance [dict get $tune tolerance]]
+    set result [dict create state [dict get $found state] reason [dict get $found reason]]
+    if {[dict get $found state] ne "steady"} {
+        return $result
+    }
+    set from [dict get $found from]
+    set to [dict get $found to]
+    set frequency [dict get $found frequency]
+    return [dict merge $result [dict create from $from to $to frequency $frequency \
+        ps [power $time $output $current $from $to $frequency]]]
+}
+
+# The Leeson estimate and its inputs for each run of the results that has a carrier,
+# after the .noise run at f0 on the opened bench and the closed-loop run of each.
+# Runs is a dict of name and {code end}. A run without a carrier gets a Leeson figure
+# of 0 dBc/Hz, and one whose closed loop does not settle gets the reason in
+# leeson_message too.
+proc errvo::openloop::Leeson {folder circuit testbench results runs jobs title} {
+    variable settings
+    set opened [Break $circuit]
+    set own [resonator $circuit]
+    set temperature [temperature $circuit]
+    set instance [dict get $testbench instance]
+    set folders {}
+    dict for {name result} $results {
+        if {[dict get $result state] ne "ok" || [dict get $result gm_db] <= 0} {
+            dict set results $name leeson_dbc 0.0
+            continue
+        }
+        lassign [dict get $runs $name] code end
+        set run [file join $folder ${name}_noise]
+        errvo::ngspice::prepare $run [deck $circuit $testbench $opened [Levels $code [expr {$end ? "{vdd}" : 0}]] \
+            {} [dict get $settings z0] "$title, $name, noise at f0" [dict get $result f0]]
+        lappend folders $run
+        set run [file join $folder ${name}_closed]
+        errvo::ngspice::prepare $run [closed $circuit $testbench $code $end]
+        lappend folders $run
+    }
+    errvo::ngspice::simulate $folders $jobs
+
+    dict for {name result} $results {
+        if {[dict exists $result leeson_dbc]} {
+            continue
+        }
+        set run [file join $folder ${name}_closed]
+        set noise [file join $folder ${name}_noise]
+        try {
+            lassign [errvo::wrdata::load [file join $run noise.dat] 1] frequencies densities
+            set fc [corner $frequencies $densities]
+            set found [carrier $run]
+            if {[dict get $found state] eq "steady"} {
+                set nf [factor [spectra [file join $noise noise.raw]] $instance $own [dict get $result f0]]
+            }
+        } on error {message} {
+            error "run $name: $message; see $run and $noise"
+        }
+        if {[dict get $found state] ne "steady"} {
+            dict set results $name leeson_dbc 0.0
+            dict set results $name leeson_message "no steady carrier in the closed loop: [dict get $found reason]"
+            continue
+        }
+        set ps [dict get $found ps]
+        if {$ps <= 0} {
+            error [format "run %s: M1 delivers %.4g W into d, so the closed loop's Ps is no power; see %s" $name $ps $run]
+        }
+        set estimate [errvo::leeson::estimate -f0 [dict get $result f0] -fm [dict get $settings offset] \
+            -ql [dict get $result ql] -nf $nf -fc $fc -ps $ps -temp $temperature]
+        dict set results $name [dict merge $result [dict create nf_db $nf fc $fc ps $ps \
+            leeson_dbc [dict get $estimate leeson_dbc]]]
+    }
+    return $results
 }
 
 proc errvo::openloop::Gains {sweep} {
@@ -231,18 +631,23 @@ proc errvo::openloop::Stopped {wide message} {
         near [dict get $nearest frequency]]
 }
 
-# The figure lines of the bench: per code and tune end the figures of measure, and
-# gm_min_db, the least gain margin. A run that cannot oscillate has only its gain margin.
+# The figure lines of the bench: per code and tune end the figures of measure, F, fc,
+# Ps and the Leeson estimate, then gm_min_db, the least gain margin, and
+# leeson_max_dbc, the highest estimate. A run that cannot oscillate has only its gain
+# margin and its Leeson figure, and a run without a carrier has no F, fc or Ps.
 proc errvo::openloop::report {results} {
     set lines {}
     set margins {}
+    set estimates {}
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
             set name c${code}_v$end
             set found [dict get $results $name]
             lappend margins [dict get $found gm_db]
+            lappend estimates [dict get $found leeson_dbc]
             lappend lines [errvo::bench::figure gm_${name}_db [dict get $found gm_db] %.3f]
             if {[dict get $found state] ne "ok"} {
+                lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
                 continue
             }
             lappend lines [errvo::bench::figure f0_${name}_mhz [expr {[dict get $found f0] / 1e6}] %.3f]
@@ -256,9 +661,16 @@ proc errvo::openloop::report {results} {
                 [errvo::bench::figure b1_${name} [dict get $found b1] %.4g] \
                 [errvo::bench::figure d_${name} [dict get $found d] %.4g] \
                 [errvo::bench::figure z0_${name}_ohm [dict get $found z0] %.1f]
+            if {[dict exists $found nf_db]} {
+                lappend lines [errvo::bench::figure nf_${name}_db [dict get $found nf_db] %.3f] \
+                    [errvo::bench::figure fc_${name}_mhz [expr {[dict get $found fc] / 1e6}] %.4f] \
+                    [errvo::bench::figure ps_${name}_dbm [expr {10 * log10([dict get $found ps] / 1e-3)}] %.3f]
+            }
+            lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
         }
     }
-    lappend lines [errvo::bench::figure gm_min_db [tcl::mathfunc::min {*}$margins] %.3f]
+    lappend lines [errvo::bench::figure gm_min_db [tcl::mathfunc::min {*}$margins] %.3f] \
+        [errvo::bench::figure leeson_max_dbc [tcl::mathfunc::max {*}$estimates] %.3f]
     return $lines
 }
 
@@ -352,18 +764,25 @@ proc errvo::openloop::main {root arguments} {
     set circuit [errvo::bench::circuit [dict get $signoff header] [dict get $signoff netlist] [dict get $settings cell]]
     set testbench [Testbench $root $circuit]
     set cases {}
+    set runs {}
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
             dict set cases c${code}_v$end [Levels $code [expr {$end ? "{vdd}" : 0}]]
+            dict set runs c${code}_v$end [list $code $end]
         }
     }
-    set results [Run [dict get $signoff dir] $circuit $testbench $cases $jobs "open loop of osc2g4"]
+    set title "open loop of osc2g4"
+    set results [Run [dict get $signoff dir] $circuit $testbench $cases $jobs $title]
+    set results [Leeson [dict get $signoff dir] $circuit $testbench $results $runs $jobs $title]
     dict for {name result} $results {
         if {[dict get $result state] ne "ok"} {
-            puts stderr [format "errvo: run %s cannot oscillate: %s; its gain margin is printed as %.3f dB" \
+            puts stderr [format "errvo: run %s cannot oscillate: %s; its gain margin is printed as %.3f dB and its Leeson figure as 0 dBc/Hz" \
                 $name [dict get $result message] [dict get $result gm_db]]
         } elseif {[dict get $result gm_db] <= 0} {
-            puts stderr [format "errvo: run %s has no carrier: its gain is %.3f dB at the phase zero" $name [dict get $result gm_db]]
+            puts stderr [format "errvo: run %s has no carrier: its gain is %.3f dB at the phase zero; its Leeson figure is printed as 0 dBc/Hz" \
+                $name [dict get $result gm_db]]
+        } elseif {[dict exists $result leeson_message]} {
+            puts stderr "errvo: run $name has [dict get $result leeson_message]; its Leeson figure is printed as 0 dBc/Hz"
         }
         if {[dict exists $result s21_message]} {
             puts stderr "errvo: run $name: [dict get $result s21_message]"

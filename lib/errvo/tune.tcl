@@ -115,8 +115,11 @@ proc errvo::tune::Net {testbench role} {
 }
 
 # The deck of one run. Code bit k sets bk to vdd, and tune end 1 sets vtune to vdd.
-proc errvo::tune::deck {circuit testbench probes code end ikick} {
+# Extra, a dict, may give cards to add, vectors to write after the bench's own, names
+# to save besides, and control commands to run before the transient.
+proc errvo::tune::deck {circuit testbench probes code end ikick {extra {}}} {
     variable settings
+    set extra [dict merge {cards {} vectors {} save {} commands {}} $extra]
     set lines [list "* tune bench, code $code, vtune end $end"]
     foreach card [dict get $circuit cards] {
         lappend lines [lindex $card 1]
@@ -124,6 +127,7 @@ proc errvo::tune::deck {circuit testbench probes code end ikick} {
     foreach card [dict get $testbench cards] {
         lappend lines [lindex $card 1]
     }
+    lappend lines {*}[dict get $extra cards]
 
     # parameters, the bench's last
     lappend lines {*}[errvo::bench::parameters $circuit $testbench {vdd b0 b1 b2 vtune ikick}]
@@ -137,9 +141,10 @@ proc errvo::tune::deck {circuit testbench probes code end ikick} {
     # closed-loop transient after the kick
     set stop [dict get $settings stop]
     set step [format %.6g [expr {$stop / [dict get $settings steps]}]]
-    set vectors "v([dict get $probes output]) v([dict get $probes complement]) i([dict get $probes supply])"
-    lappend lines ".save $vectors" ".tran $step $stop 0 $step" \
-        .control run "wrdata tran.dat $vectors" .endc .end
+    set vectors [concat "v([dict get $probes output]) v([dict get $probes complement]) i([dict get $probes supply])" \
+        [dict get $extra vectors]]
+    lappend lines ".save [join [concat $vectors [dict get $extra save]]]" ".tran $step $stop 0 $step" \
+        .control {*}[dict get $extra commands] run "wrdata tran.dat [join $vectors]" .endc .end
     return [join $lines \n]\n
 }
 
