@@ -36,7 +36,7 @@ extracted: build
 	  for bench in tune openloop; do \
 	    tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
 	      > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
-	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db) ' build/extracted/$$bench.$$corner.txt) ; \
+	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc) ' build/extracted/$$bench.$$corner.txt) ; \
 	  done ; \
 	done
 

@@ -340,24 +340,28 @@ tune end it runs an .op, a wide .sp sweep (0.5 to 10 GHz, 1901 points) and a fin
 and slope, and S21, the mismatch error, K and B1 at the reference impedance, the
 magnitude of M1's gate impedance at f0. Only phase crossings where |G| exceeds 0 dB
 count, because the Pierce's wide sweep rises through zero phase again at 4 to 7 GHz
-far below 0 dB.
+far below 0 dB. Where the loop has a carrier, the bench also runs a ``.noise`` at f0
+on the opened bench and a closed-loop transient with a low-frequency ``.noise`` for
+the Leeson inputs (see The Leeson estimate). A loop without a carrier prints its
+gain margin and a Leeson figure of 0 dBc/Hz.
 
 signoff's pex refuses the project's extracted netlist (see Extraction), so signoff
 gets no value for any row. The figures below come from the same benches run outside
 signoff by ``make extracted`` on build/extract/osc2g4.spice. Every corner meets the
-four built rows.
+current, coverage, gain margin and swing rows, and none meets the leeson row of
+-95 dBc/Hz (see The Leeson estimate).
 
-=========  ==========  ============  ==========  ===========  ==============
-corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb
-=========  ==========  ============  ==========  ===========  ==============
-tt         333.1       23.8 MHz      4.77        293.8 mV     222.0 mV
-tt_cold    333.5       23.9 MHz      5.49        320.2 mV     243.6 mV
-tt_hot     335.6       23.3 MHz      3.84        261.4 mV     196.1 mV
-ss_cold    287.9       24.9 MHz      5.49        296.4 mV     231.8 mV
-ss_hot     290.0       24.8 MHz      3.66        232.3 mV     179.0 mV
-ff_cold    390.0       30.9 MHz      5.70        328.8 mV     250.3 mV
-ff_hot     391.5       29.3 MHz      4.19        272.5 mV     199.1 mV
-=========  ==========  ============  ==========  ===========  ==============
+=========  ==========  ============  ==========  ===========  ==============  ==============
+corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb   leeson_max_dbc
+=========  ==========  ============  ==========  ===========  ==============  ==============
+tt         333.1       23.8 MHz      4.77        293.8 mV     222.0 mV        -90.10
+tt_cold    333.5       23.9 MHz      5.49        320.2 mV     243.6 mV        -90.43
+tt_hot     335.6       23.3 MHz      3.84        261.4 mV     196.1 mV        -89.59
+ss_cold    287.9       24.9 MHz      5.49        296.4 mV     231.8 mV        -91.25
+ss_hot     290.0       24.8 MHz      3.66        232.3 mV     179.0 mV        -90.39
+ff_cold    390.0       30.9 MHz      5.70        328.8 mV     250.3 mV        -89.16
+ff_hot     391.5       29.3 MHz      4.19        272.5 mV     199.1 mV        -88.27
+=========  ==========  ============  ==========  ===========  ==============  ==============
 
 The least gain margin is at ss_hot, code 7 at vtune 0, 0.66 dB above the row,
 and the least swing is at ss_hot too, 32 mV above it. Each code's range overlaps
@@ -412,6 +416,139 @@ The open-loop f0 lies 0.4 to 0.5 % below the closed loop's frequency from the tu
 bench at the same code and tune end. The loaded Q of the loop, 3.8 to 4.1, is above
 the first cut's 2.7, because M1's gate loads its tap with no real conductance. K stays
 below 1 at the reference impedance, and no row reads it.
+
+The Leeson estimate
+-------------------
+
+The tool estimates phase noise by the thesis's equation 2.38,
+
+   L(fm) = 10log[1/2 (1 + fc/fm) (1 + (f0 / (2 fm QL))^2) F k T / Ps] + 6.02 dB,
+
+at fm = 1 MHz and the corner's temperature, with the inputs referred to the resonator
+as the Errvo architecture, section 3, defines them. QL comes from G's phase slope, Ps is the power
+that M1 delivers into the resonator in the closed loop, F is all the noise that reaches
+the resonator over the resonator's own thermal noise, and fc is the flicker corner of
+the noise at out. ``errvo leeson`` prints the estimate and each term for given inputs.
+
+The last term calibrates the thesis's form to these definitions. Take the resonator's
+loss R as the only noise source, and a noiseless stage that just cancels it. The noise
+current of R, 4kT/R per hertz, sees the tank's reactance alone, whose impedance at an
+offset fm is R f0 / (2 Q fm). The noise voltage across the tank is then
+4kTR (f0 / (2 Q fm))^2 per hertz. The limiting stage removes the amplitude half and
+leaves the phase half, 2kTR (f0 / (2 Q fm))^2, and against the carrier's mean square
+V^2/2 = Ps R that gives the textbook result
+
+   L(fm) = (2kT / Ps) (f0 / (2 Q fm))^2,
+
+where Ps is the power dissipated in R, the power that the stage delivers into the
+resonator. The thesis's form gives 1/2 F kT / Ps (1 + (f0 / (2 fm QL))^2). It counts
+the available noise of a matched source, kT per hertz, while the resonator's own noise
+stands across the tank as its open-circuit voltage, 4kT over R, four times as much.
+With QL read from G's phase slope (the tank's Q for an ideal RLC), F over the
+resonator's own noise and Ps as 1/2 Re(V I*) into the resonator, the thesis's form is
+therefore low by a factor of 4, and the tool adds 10log 4 = 6.02 dB as its own term.
+
+tests/leeson.test holds the calibration on an ideal fixture, tests/cases/leeson_tank.spice:
+2 nH, 2.2 pF and 241.2 Ohm in parallel with a noiseless transconductor
+i = -Gm Vs tanh(v / Vs) (Gm 12.5 mS, Vs 0.1 V) at 27 C, the resistor's noise the only
+source. Its f0 is 2.39935 GHz and its Q 8.000.
+
+==========================================================  ==============
+reading at fm = 1 MHz                                       dBc/Hz
+==========================================================  ==============
+the tool's estimate, Ps 0.2838 mW from the fixture's run    -121.83
+the textbook result, Ps 0.2860 mW from the describing       -121.86
+function of the tanh
+a transient with the resistor's noise, from the zero        -121.92
+crossings' jitter
+==========================================================  ==============
+
+The transient scales the noise's density up by 10^4 and takes 40 dB back off, which
+holds while the noise is small: scales of 10^3 to 10^5 agree within 0.15 dB. It reads
+the rising zero crossings over 1,988 cycles. The variance of the accumulated timing
+error grows with the lag m as kappa m, and with c = kappa f0 per second the phase noise
+of white frequency noise is L(fm) = c f0^2 / fm^2. ngspice's trnoise source draws its
+sequence from the process id in this version, whatever the seed, so the fixture uses
+trrandom, a held Gaussian that ``setseed`` fixes. Seeds 3, 7 and 11 spread about
+±0.2 dB.
+
+Without the calibration term the thesis's worked example gives -88.8 dBc/Hz, with
+step 7's Ps of -6.5 dBm (its step 9 prints Ps = 0.00045 W, which would give
+-91.8 dBc/Hz). With the term the tool reads -82.8 dBc/Hz for the same inputs.
+
+Leeson inputs on the netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The openloop bench reads the inputs at each code and tune end.
+
+- QL comes from G's phase slope at f0.
+- Ps is 1/2 Re(V_d I_d*) from the fundamentals of out's voltage and M1's drain
+  current over the tune bench's 20 settled cycles. It runs in a closed-loop transient
+  of the tune bench's kind, with a 0 V meter in series with M1's drain, which the
+  break's rule finds in any netlist. The opened bench's admittance would overstate Ps
+  (review round 2, R2.4). tests/noise.test, noise-4.2, holds the meter's reading
+  within 0.5 dB of a second reading, the opened network's admittance at d with a
+  replica of M1's gate on g. The opened bench's own admittance reading is 3.2 times
+  too high on this sizing, and the same test catches it.
+- F comes from ``.noise`` at outb on the opened bench at f0, with M1's gate held at
+  AC ground through its block. It is the total over the resonator's own noise. The
+  resonator's own elements are the passive elements that reach out and outb through
+  passive elements alone, stopping at the cell's other ports: the spiral, C1 and C2,
+  and the bank's and varactor's coupling caps and feed resistors. M1, MP, the
+  reference (MR, RR, CB), the bank switches, the varactor devices and the well feed RT
+  count as added noise. A load on the output net scales every contribution alike, so
+  F does not move with the port reference (tests/noise.test, noise-4.1, 20 against
+  200 Ohm).
+- fc comes from ``.noise`` at out from 1 kHz to 100 MHz, 10 points a decade, on the
+  closed loop at its bias point. The whole range is fitted by relative least squares
+  to A/f + B, and fc = A/B. A spectrum that rises by more than 1 % between neighbours
+  fails the reading, as the opened bench's would with the review's 100 pF blocks
+  (tests/noise.test, noise-3.3, review round 2, R2.5).
+
+The estimate at tt on the extracted netlist, which ``make extracted`` writes to
+build/extracted/openloop.tt.txt:
+
+=======  ======  =========  ==========  =====  ============
+run      F, dB   fc, MHz    Ps, dBm     QL     L, dBc/Hz
+=======  ======  =========  ==========  =====  ============
+c0_v0    8.58    10.22      -10.96      3.84   -90.60
+c0_v1    8.72    10.20      -10.89      3.77   -90.10
+c1_v0    8.55    10.22      -10.98      3.90   -90.85
+c1_v1    8.70    10.20      -10.92      3.83   -90.36
+c2_v0    8.48    10.22      -11.03      3.93   -91.10
+c2_v1    8.62    10.20      -10.96      3.87   -90.64
+c3_v0    8.45    10.22      -11.05      3.99   -91.34
+c3_v1    8.60    10.20      -10.98      3.92   -90.89
+c4_v0    8.31    10.21      -11.13      3.99   -91.57
+c4_v1    8.44    10.19      -11.06      3.93   -91.14
+c5_v0    8.29    10.21      -11.15      4.04   -91.79
+c5_v1    8.42    10.19      -11.08      3.99   -91.38
+c6_v0    8.22    10.21      -11.20      4.08   -92.01
+c6_v1    8.35    10.19      -11.13      4.02   -91.61
+c7_v0    8.20    10.21      -11.22      4.13   -92.22
+c7_v1    8.33    10.19      -11.15      4.08   -91.84
+=======  ======  =========  ==========  =====  ============
+
+The leeson row is not met. Its figure, leeson_max_dbc, is in the table of Benches at
+the seven corners. At the worst run at tt, c0_v1, the terms are -3.01 dB (half),
++10.49 dB (flicker), +50.61 dB (resonator), -154.21 dB (F k T / Ps) and +6.02 dB
+(calibration). The flicker term alone costs 10.5 dB, because fc reads 10 MHz. A one-off reading of
+the closed loop's ``.noise`` contributions put about 81 % of the noise at out there
+on the reference's diode MR, whose noise the 40 to 1 mirror multiplies into MP's
+drain current. CB and MR's own
+conductance filter it only above a few MHz. The spectrum then is not A/f + B, and
+the fit misses it by up to 64 %. Fitted over 1 kHz to 1 MHz alone it gives 0.68 MHz,
+which would lower the estimate by about 8 dB. Which reading the row should rest on,
+and a reference whose noise the mirror does not carry to out, are open (see
+signoff/pending). A one-off run on the schematic at tt with an rppd of 200 or 800 um
+between MR's node and MP's gate, and CB moved to MP's gate, read fc as 18 and 20 MHz
+and the estimate 2.3 and 2.7 dB worse. The filter lowers the white floor of the
+spectrum more than its 1/f part, so the fit's corner rises. The fc reading itself
+must change before such a filter can show what it buys.
+
+The worst corner is ff_hot, at c0_v1, with -88.27 dBc/Hz at 2601.2 MHz from
+391.4 uA at 1.2 V (0.47 mW), so FoM = -L + 20log(f0/fm) - 10log(P / 1 mW) comes to
+159.9 dB.
 
 Layout and extraction
 ---------------------
@@ -543,6 +680,20 @@ under the 3 dB row. With a quarter of Cgd the frequencies rise, and cover_margin
 falls from 23.8 to -80.3 MHz at tt and from 24.8 to -19.7 MHz at ss_hot. signoff
 cannot show either catch, because no row gets a value on the extracted netlist while
 pex refuses it, so both [[fault]] entries stand in signoff/pending.
+
+The half_spiral_q fault
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/half_spiral_q.patch doubles every loss of the spiral model, the winding's
+series resistance and each substrate branch's conductance at 2.44 GHz, and trims the
+series inductor so that the inductance across both ends stays within 1 %.
+tests/fault.test holds the patched copy's Q across at -20, 27 and 85 C within 5 % of
+half the model's, and its inductance within 1 %. On the extracted netlist of the
+patched copy (a one-off run of the openloop bench at tt and ss_hot), no code has a
+carrier. gm_min_db falls from 4.77 to -3.66 dB at tt and from 3.66 to -7.63 dB at
+ss_hot, and leeson_max_dbc reads 0 dBc/Hz. The design already misses the leeson
+row, and pex gives no row a value in signoff, so both [[fault]] entries, for the
+leeson and the gain margin rows, stand in signoff/pending.
 
 The first cut
 -------------

@@ -91,8 +91,9 @@ First round
      - medium
      - F with the resonator's own output impedance as source, Ps from the closed-loop
        amplitude.
-     - Not built yet: the Leeson estimate. tests/openloop.test, openloop-5.2: G does
-       not move between a 50 and a 200 Ohm reference on one netlist.
+     - tests/noise.test, noise-4.1: Ps, F and the estimate move by less than 0.1 dB
+       between a 20 and a 200 Ohm reference on one netlist. tests/openloop.test,
+       openloop-5.2: G does not move between 50 and 200 Ohm.
    * - 7
      - The CI time budget used a one-transistor speed and left out the mixer.
      - A netlist of osc2g4's size ran at about 10k steps a second, and the planned
@@ -119,9 +120,9 @@ First round
      - The tune bench prints a near-zero or decaying swing and no frequency for a run
        that does not oscillate, and exits zero (tests/tune.test, tune-3.2, tune-3.3 and
        tune-4.2). The openloop bench prints the gain margin of a loop without a
-       carrier and exits zero (tests/openloop.test, openloop-5.4, and loop-3.8 for a
-       loop whose phase crosses zero only below 0 dB). The Leeson estimate is not
-       built yet.
+       carrier, a Leeson figure of 0 dBc/Hz, and exits zero (tests/openloop.test,
+       openloop-5.4, and loop-3.8 for a loop whose phase crosses zero only below
+       0 dB).
    * - 10
      - vtune_short cannot fail an lvs item that is already open.
      - Magic has no inductor extraction in this kit.
@@ -289,14 +290,17 @@ as that document reports them, and are not repeated in this repository. The colu
      - medium
      - Ps from the fundamentals of d's voltage and M1's drain current over the tune
        bench's settled cycles.
-     - Not built yet: the Leeson estimate.
+     - tests/noise.test, noise-4.2: at tt on the schematic the meter's Ps agrees within
+       0.5 dB with the admittance at d with a replica of M1's gate on g, and the opened
+       bench's own reading, 3.2 times too high, is the case that the test catches.
    * - R2.5
      - fc cannot be read on the opened bench.
      - The opened bench's noise at d had a notch at 501 kHz and a peak at 1.41 MHz
        from its choke and blocks.
      - medium
      - fc from ``.noise`` on the closed loop at its bias point.
-     - Not built yet: the Leeson estimate.
+     - tests/noise.test, noise-3.3: the opened bench's spectrum at d, which is not
+       monotonic, fails the fc reading with a message.
    * - R2.6
      - A varactor pair whose inner node sits on the vtune pin loads each tap node.
      - With the wells on the ideal vtune source, each device loads its own tap node by
