@@ -710,35 +710,36 @@ first cut's figures stay in the history of this file.
 Timing
 ------
 
-One whole CI run was timed on a fresh clone of commit bded546, so that ``make build``
+One whole CI run was timed on a fresh clone of commit b88e7b1, so that ``make build``
 made the venv and every netlist, layout and extraction anew, with a copy of the lock
 beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and
 ERRVO_JOBS=2, after every other process of the machine had been moved to its other six
 cores. .ci/run prints the time of each of its steps, and tcltest and signoff print
-their own parts. The whole run took 602 s.
+their own parts. The whole run took 1156 s.
 
 ================================================  =========
 step                                              wall time
 ================================================  =========
-apt-get update and install                        4 s
-make build, with the venv's install               58 s
-klayout-pex inside it                             20 s
-tclsh tests/all.tcl (276 tests)                   193 s
-signoff run (pex 6 s, spec 6 s, drc 14 s,         41 s
-lvs 12 s, faults 27 s)
-make extracted: tune and openloop at 7 corners    306 s
+apt-get update and install                        3 s
+make build, with the venv's install               56 s
+tclsh tests/all.tcl (335 tests)                   387 s
+signoff run (pex 9 s, spec 9 s, drc 17 s,         51 s
+lvs 15 s, faults 32 s)
+make extracted: tune and openloop at 7 corners    659 s
 ================================================  =========
 
-signoff runs no bench now, because its pex refuses the extracted netlist. ``make``
-adds the tune bench on the schematic at tt to ``make build``, and that bench took 80 s
-on the same two cores, after the run.
+signoff runs no bench now, because its pex refuses the extracted netlist. The tests
+take longer than the 5 minutes that the Errvo architecture, section 10, plans, most
+of it in the benches that the openloop, noise and tune tests run.
 
-One tune run of that clone, the tt run of code 0 at vtune 0 on the extracted netlist,
-is 14,819 steps. Run again alone on one core of the idle machine, it took 4.7 s, about
-3,200 steps a second, slower than the first cut's smaller netlist. A wide .sp sweep of
-the openloop bench (1901 points) took 0.30 s. At that speed the 18M steps that the
-Errvo architecture, section 4, plans for all benches and faults come to about 47
-minutes on two cores. With the builds and tests of this run that comes close to the 60
-minutes of CI, so the benches still to come must be counted against this speed before
-they are added. Once signoff accepts the extracted netlist and runs the benches
-itself, ``make extracted`` leaves CI, which would otherwise run every bench twice.
+One tune run of the clone before this one (commit bded546), the tt run of code 0 at
+vtune 0 on the extracted netlist, is 14,819 steps. Run again alone on one core of the
+idle machine, it took 4.7 s, about 3,200 steps a second. A wide .sp sweep of the
+openloop bench (1901 points) took 0.30 s. The Leeson inputs took the openloop bench
+from 16 s to 91 s a corner on one core. It now runs 32 .sp, 32 .noise and 16
+closed-loop transients a corner, where the architecture's table of benches plans
+16 .noise. At this speed the startup bench alone, two runs of 300k steps at seven
+corners, comes to about 11 minutes on two cores. The benches still to come must be
+counted against this run before they are added, and once signoff accepts the
+extracted netlist and runs the benches itself, ``make extracted`` leaves CI, which
+would otherwise run every bench twice.

@@ -8,8 +8,8 @@ sign-off is the machine's `signoff` command.
 This release holds osc2g4 as a common-source stage, with its schematic, layout,
 extracted netlist, tune and openloop benches and its tests. On the extracted netlist it
 meets the current, coverage, gain margin and swing rows at all seven corners, by the
-benches that `make extracted` runs, and signoff/pending lists every row and part that
-is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
+benches that `make extracted` runs, but not the leeson row. signoff/pending lists every
+row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
 ## The design
@@ -83,6 +83,10 @@ build/extracted/BENCH/CORNER/. `tclsh bin/errvo bench NAME --corner CORNER
 `tclsh bin/errvo openloop --corner tt --code 3 --vtune 0.6` prints the open-loop
 figures of one code and tune voltage on the schematic, or on the netlist that
 `--netlist` names.
+
+`tclsh bin/errvo leeson --f0 HZ --fm HZ --ql QL --nf DB --fc HZ --ps-dbm DBM --temp K`
+prints the Leeson estimate and each of its terms for given inputs. The openloop bench
+reads those inputs on a netlist and prints the estimate for every code and tune end.
 
 ## Sign-off
 
