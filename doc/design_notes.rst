@@ -722,6 +722,7 @@ step                                              wall time
 ================================================  =========
 apt-get update and install                        3 s
 make build, with the venv's install               56 s
+klayout-pex inside it                             20 s
 tclsh tests/all.tcl (335 tests)                   387 s
 signoff run (pex 9 s, spec 9 s, drc 17 s,         51 s
 lvs 15 s, faults 32 s)
