@@ -14,7 +14,8 @@ closes the loop at zero phase.
 
 The sg13_lv_pmos MP feeds out from vdd and mirrors the diode MR at 40 to 1. The rppd RR
 sets the reference current of about 8 uA from the diode's node ``pbias``, and the
-cap_cmim CB bypasses pbias to vdd. M1 is diode-connected at DC through L1, so out and
+cap_cmim CB bypasses pbias to vdd. MR is 12 by 4 um, so that its flicker noise, which
+the mirror carries into out forty times over, stays small (see The Leeson estimate). M1 is diode-connected at DC through L1, so out and
 outb sit at one gate-source voltage, and M1 takes all of MP's current because its gate
 draws none.
 
@@ -266,23 +267,23 @@ point, and I1 Rp n^2 within 1.5 dB of the closed loop's swing at out.
 ==========================================  ==============
 quantity                                    tt
 ==========================================  ==============
-M1 current, .op                             322.8 uA
-reference current (MR), .op                 7.99 uA
-gm of M1                                    6.21 mS
+M1 current, .op                             321.5 uA
+reference current (MR), .op                 8.00 uA
+gm of M1                                    6.19 mS
 Cgd of M1 (intrinsic and overlap)           53.5 fF
-Rp across the tank, without Cgd             1.866 kOhm at 2795 MHz
-x = gm Rp                                   11.59
+Rp across the tank, without Cgd             1.868 kOhm at 2795 MHz
+x = gm Rp                                   11.56
 n from the capacitances                     0.549
-x n (1 - n)                                 9.16 dB
-Cgd term                                    -3.76 dB
-hand model                                  5.40 dB
-errvo openloop, G at 2544.4 MHz             4.92 dB
-I1, closed loop                             631.2 uA (1.95 times the mean)
-I1 Rp n^2                                   354.8 mV
-closed loop's swing at out                  318.1 mV
+x n (1 - n)                                 9.14 dB
+Cgd term                                    -3.75 dB
+hand model                                  5.39 dB
+errvo openloop, G at 2543.3 MHz             4.93 dB
+I1, closed loop                             630.0 uA (1.95 times the mean)
+I1 Rp n^2                                   354.3 mV
+closed loop's swing at out                  317.5 mV
 ==========================================  ==============
 
-The model stands 0.48 dB above the bench's G and 0.95 dB above the closed loop's
+The model stands 0.46 dB above the bench's G and 0.95 dB above the closed loop's
 swing. The Cgd term is the largest loss of the loop. It grows as the tank's capacitance
 shrinks around a larger spiral, because Cgd becomes a larger share of it, and that is
 why M1 stays at the kit's least length.
@@ -302,14 +303,14 @@ tuning curves at tt on the schematic. Every curve is monotonic.
 =======  =========  =========  =========  =========  =========  =========  =========
 code     0 V        0.2 V      0.4 V      0.6 V      0.8 V      1.0 V      1.2 V
 =======  =========  =========  =========  =========  =========  =========  =========
-0        2624.7     2646.8     2675.8     2698.1     2708.9     2713.7     2715.7
-3        2490.8     2509.6     2534.5     2553.6     2562.8     2566.9     2568.7
-7        2334.8     2350.2     2371.0     2386.9     2394.4     2397.8     2399.3
+0        2623.5     2645.5     2674.5     2696.8     2707.6     2712.4     2714.5
+3        2489.7     2508.5     2533.5     2552.6     2561.7     2565.8     2567.6
+7        2333.8     2349.3     2370.1     2386.0     2393.5     2396.8     2398.3
 =======  =========  =========  =========  =========  =========  =========  =========
 
 The curves flatten above about 0.8 V, where the pair has reached depletion. With the
 gates held at vtune, as leakage would hold them without RVD and RVG, code 3 reads
-2570.6 MHz at both tune ends in the same review, against 2490.8 to 2568.7 MHz as
+2569.5 MHz at both tune ends in the same review, against 2489.7 to 2567.6 MHz as
 drawn.
 
 Current
@@ -318,11 +319,11 @@ Current
 The supply current is MP's and the reference's. The reference current is
 (vdd - VSG_MR) / RR, so the bcs resistors and the fast transistors both raise it, and
 the fastest corner sets the ceiling. The tune bench's idd_max_ua on the extracted
-netlist runs from 287.9 uA at ss_cold to 391.5 uA at ff_hot (see Benches at the
-seven corners), 8.5 uA under the 400 uA row. Because M1's gate draws no current and
-MP is a current source, the supply current in oscillation stays within 0.1 % of its
-DC value: the kick deck of ``make handcheck`` reads 330.9 uA over its last 10 ns
-against 330.8 uA at DC.
+netlist runs from 283.7 uA at ss_cold to 395.6 uA at ff_hot (see Benches at the
+seven corners), 4.4 uA under the 400 uA row. Because M1's gate draws no current and
+MP is a current source, the supply current in oscillation stays close to its DC
+value. The kick deck of ``make handcheck`` reads 331.5 uA over its last 10 ns against
+329.5 uA at DC, 0.6 % more.
 
 Benches at the seven corners
 ----------------------------
@@ -348,23 +349,23 @@ gain margin and a Leeson figure of 0 dBc/Hz.
 signoff's pex refuses the project's extracted netlist (see Extraction), so signoff
 gets no value for any row. The figures below come from the same benches run outside
 signoff by ``make extracted`` on build/extract/osc2g4.spice. Every corner meets the
-current, coverage, gain margin and swing rows, and none meets the leeson row of
--95 dBc/Hz (see The Leeson estimate).
+current, coverage, gain margin and swing rows. The leeson row of -95 dBc/Hz holds at
+the tt and ss corners and misses at ff_cold and ff_hot (see The Leeson estimate).
 
 =========  ==========  ============  ==========  ===========  ==============  ==============
 corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb   leeson_max_dbc
 =========  ==========  ============  ==========  ===========  ==============  ==============
-tt         333.1       23.8 MHz      4.77        293.8 mV     222.0 mV        -90.10
-tt_cold    333.5       23.9 MHz      5.49        320.2 mV     243.6 mV        -90.43
-tt_hot     335.6       23.3 MHz      3.84        261.4 mV     196.1 mV        -89.59
-ss_cold    287.9       24.9 MHz      5.49        296.4 mV     231.8 mV        -91.25
-ss_hot     290.0       24.8 MHz      3.66        232.3 mV     179.0 mV        -90.39
-ff_cold    390.0       30.9 MHz      5.70        328.8 mV     250.3 mV        -89.16
-ff_hot     391.5       29.3 MHz      4.19        272.5 mV     199.1 mV        -88.27
+tt         331.9       23.7 MHz      4.78        293.2 mV     222.1 mV        -95.78
+tt_cold    329.8       23.8 MHz      5.48        318.1 mV     242.8 mV        -96.29
+tt_hot     336.9       23.2 MHz      3.86        262.4 mV     197.1 mV        -95.11
+ss_cold    283.7       24.9 MHz      5.47        292.5 mV     229.5 mV        -96.98
+ss_hot     290.3       24.7 MHz      3.68        232.7 mV     179.6 mV        -95.82
+ff_cold    388.3       30.9 MHz      5.71        328.2 mV     250.6 mV        -94.94
+ff_hot     395.6       29.2 MHz      4.24        274.3 mV     200.9 mV        -93.73
 =========  ==========  ============  ==========  ===========  ==============  ==============
 
-The least gain margin is at ss_hot, code 7 at vtune 0, 0.66 dB above the row,
-and the least swing is at ss_hot too, 32 mV above it. Each code's range overlaps
+The least gain margin is at ss_hot, code 7 at vtune 0, 0.68 dB above the row,
+and the least swing is at ss_hot too, 33 mV above it. Each code's range overlaps
 the next by at least 23 MHz, and that overlap, not either edge of the band, sets the
 coverage margin at every corner. The same benches on the schematic
 (``tclsh bin/errvo bench NAME --corner CORNER --netlist build/netlist/osc2g4.spice
@@ -375,18 +376,21 @@ frequencies 5.0 % higher at code 0 and 3.5 % higher at code 7.
 corner     cover_margin  gm_min_db   swing_min    code 0, extracted  code 7, extracted
            schematic     schematic   schematic    vs schematic       vs schematic
 =========  ============  ==========  ===========  =================  =================
-tt         29.3 MHz      4.57        305.7 mV     -5.05 %            -3.54 %
-tt_cold    29.1 MHz      5.24        331.6 mV     -5.01 %            -3.50 %
-tt_hot     28.8 MHz      3.70        273.1 mV     -5.09 %            -3.58 %
-ss_cold    20.3 MHz      5.28        312.1 mV     -5.04 %            -3.41 %
-ss_hot     20.5 MHz      3.57        247.4 mV     -5.07 %            -3.43 %
-ff_cold    26.2 MHz      5.40        338.7 mV     -4.97 %            -3.54 %
-ff_hot     5.7 MHz       3.98        281.5 mV     -5.08 %            -3.65 %
+tt         29.3 MHz      4.57        305.1 mV     -5.06 %            -3.55 %
+tt_cold    28.8 MHz      5.23        329.6 mV     -5.01 %            -3.51 %
+tt_hot     28.8 MHz      3.72        274.0 mV     -5.10 %            -3.58 %
+ss_cold    20.3 MHz      5.26        308.4 mV     -5.05 %            -3.41 %
+ss_hot     20.5 MHz      3.58        247.7 mV     -5.07 %            -3.44 %
+ff_cold    27.3 MHz      5.41        338.1 mV     -4.97 %            -3.54 %
+ff_hot     6.6 MHz       4.03        283.3 mV     -5.08 %            -3.65 %
 =========  ============  ==========  ===========  =================  =================
 
 The code columns compare the tune bench's frequency at vtune 0. The extracted
-netlist's gain margin stands 0.1 to 0.25 dB above the schematic's. Its wiring adds
-capacitance to vss at out and outb, so Cgd is a smaller share of the tank.
+netlist's gain margin stands 0.1 to 0.3 dB above the schematic's. Its wiring adds
+capacitance to vss at out and outb, so Cgd is a smaller share of the tank. The
+schematic's Leeson figures run 1.3 to 1.7 dB worse than the extracted netlist's at
+every corner, -92.1 dBc/Hz at ff_hot to -95.5 dBc/Hz at ss_cold, mostly because its
+frequencies are higher.
 
 The per-code open-loop figures at tt on the extracted netlist, which
 ``make extracted`` writes to build/extracted/openloop.tt.txt:
@@ -394,22 +398,22 @@ The per-code open-loop figures at tt on the extracted netlist, which
 =======  ==========  ========  ===========  ========  ======  ======  ========
 run      f0 MHz      gm_db     s21_gm_db    me_db     ql      k       z0 Ohm
 =======  ==========  ========  ===========  ========  ======  ======  ========
-c0_v0    2479.255    5.070     3.766        1.325     3.838   0.582   367.2
-c0_v1    2558.368    5.200     3.704        1.521     3.770   0.559   360.9
-c1_v0    2443.207    5.066     3.805        1.283     3.895   0.590   371.2
-c1_v1    2518.830    5.194     3.748        1.473     3.828   0.567   365.1
-c2_v0    2404.766    4.995     3.827        1.195     3.930   0.603   374.3
-c2_v1    2476.757    5.122     3.776        1.377     3.866   0.580   368.5
-c3_v0    2371.849    4.995     3.863        1.158     3.985   0.610   378.2
-c3_v1    2440.854    5.119     3.816        1.335     3.923   0.587   372.5
-c4_v0    2332.142    4.833     3.860        1.010     3.990   0.632   379.7
-c4_v1    2397.554    4.957     3.821        1.178     3.931   0.608   374.2
-c5_v0    2301.991    4.835     3.893        0.978     4.044   0.639   383.4
-c5_v1    2364.844    4.957     3.858        1.142     3.987   0.615   378.1
-c6_v0    2269.814    4.769     3.907        0.903     4.075   0.652   386.2
-c6_v1    2329.985    4.891     3.876        1.061     4.020   0.628   381.1
-c7_v0    2242.007    4.773     3.939        0.876     4.128   0.659   389.9
-c7_v1    2299.949    4.893     3.910        1.030     4.075   0.635   384.8
+c0_v0    2478.141    5.076     3.752        1.347     3.853   0.583   368.0
+c0_v1    2557.165    5.206     3.690        1.543     3.785   0.560   361.6
+c1_v0    2442.139    5.072     3.792        1.305     3.910   0.590   372.0
+c1_v1    2517.680    5.200     3.734        1.495     3.843   0.567   365.8
+c2_v0    2403.740    5.001     3.814        1.216     3.945   0.603   375.1
+c2_v1    2475.654    5.128     3.762        1.398     3.881   0.580   369.2
+c3_v0    2370.862    5.000     3.850        1.179     4.001   0.611   379.0
+c3_v1    2439.797    5.125     3.802        1.357     3.938   0.587   373.3
+c4_v0    2331.187    4.839     3.847        1.031     4.005   0.632   380.5
+c4_v1    2396.535    4.963     3.807        1.199     3.946   0.609   375.0
+c5_v0    2301.071    4.840     3.881        0.999     4.059   0.639   384.3
+c5_v1    2363.864    4.963     3.844        1.163     4.002   0.616   378.9
+c6_v0    2268.925    4.775     3.895        0.924     4.090   0.653   387.1
+c6_v1    2329.041    4.896     3.863        1.082     4.035   0.629   381.9
+c7_v0    2241.149    4.778     3.926        0.896     4.144   0.660   390.7
+c7_v1    2299.039    4.898     3.898        1.050     4.090   0.636   385.7
 =======  ==========  ========  ===========  ========  ======  ======  ========
 
 The open-loop f0 lies 0.4 to 0.5 % below the closed loop's frequency from the tune
@@ -511,44 +515,51 @@ build/extracted/openloop.tt.txt:
 =======  ======  =========  ==========  =====  ============
 run      F, dB   fc, MHz    Ps, dBm     QL     L, dBc/Hz
 =======  ======  =========  ==========  =====  ============
-c0_v0    8.58    10.22      -10.96      3.84   -90.60
-c0_v1    8.72    10.20      -10.89      3.77   -90.10
-c1_v0    8.55    10.22      -10.98      3.90   -90.85
-c1_v1    8.70    10.20      -10.92      3.83   -90.36
-c2_v0    8.48    10.22      -11.03      3.93   -91.10
-c2_v1    8.62    10.20      -10.96      3.87   -90.64
-c3_v0    8.45    10.22      -11.05      3.99   -91.34
-c3_v1    8.60    10.20      -10.98      3.92   -90.89
-c4_v0    8.31    10.21      -11.13      3.99   -91.57
-c4_v1    8.44    10.19      -11.06      3.93   -91.14
-c5_v0    8.29    10.21      -11.15      4.04   -91.79
-c5_v1    8.42    10.19      -11.08      3.99   -91.38
-c6_v0    8.22    10.21      -11.20      4.08   -92.01
-c6_v1    8.35    10.19      -11.13      4.02   -91.61
-c7_v0    8.20    10.21      -11.22      4.13   -92.22
-c7_v1    8.33    10.19      -11.15      4.08   -91.84
+c0_v0    8.63    2.01       -10.98      3.85   -96.28
+c0_v1    8.78    2.00       -10.91      3.79   -95.78
+c1_v0    8.61    2.00       -11.00      3.91   -96.54
+c1_v1    8.76    2.00       -10.94      3.84   -96.05
+c2_v0    8.53    2.00       -11.05      3.95   -96.79
+c2_v1    8.67    2.00       -10.98      3.88   -96.32
+c3_v0    8.51    2.00       -11.07      4.00   -97.03
+c3_v1    8.65    2.00       -11.00      3.94   -96.57
+c4_v0    8.36    2.00       -11.15      4.01   -97.25
+c4_v1    8.50    2.00       -11.08      3.95   -96.82
+c5_v0    8.34    2.00       -11.17      4.06   -97.48
+c5_v1    8.48    2.00       -11.10      4.00   -97.06
+c6_v0    8.27    2.00       -11.22      4.09   -97.69
+c6_v1    8.40    2.00       -11.15      4.04   -97.29
+c7_v0    8.25    2.00       -11.24      4.14   -97.91
+c7_v1    8.38    2.00       -11.17      4.09   -97.52
 =======  ======  =========  ==========  =====  ============
 
-The leeson row is not met. Its figure, leeson_max_dbc, is in the table of Benches at
-the seven corners. At the worst run at tt, c0_v1, the terms are -3.01 dB (half),
-+10.49 dB (flicker), +50.61 dB (resonator), -154.21 dB (F k T / Ps) and +6.02 dB
-(calibration). The flicker term alone costs 10.5 dB, because fc reads 10 MHz. A one-off reading of
-the closed loop's ``.noise`` contributions put about 81 % of the noise at out there
-on the reference's diode MR, whose noise the 40 to 1 mirror multiplies into MP's
-drain current. CB and MR's own
-conductance filter it only above a few MHz. The spectrum then is not A/f + B, and
-the fit misses it by up to 64 %. Fitted over 1 kHz to 1 MHz alone it gives 0.68 MHz,
-which would lower the estimate by about 8 dB. Which reading the row should rest on,
-and a reference whose noise the mirror does not carry to out, are open (see
-signoff/pending). A one-off run on the schematic at tt with an rppd of 200 or 800 um
-between MR's node and MP's gate, and CB moved to MP's gate, read fc as 18 and 20 MHz
-and the estimate 2.3 and 2.7 dB worse. The filter lowers the white floor of the
-spectrum more than its 1/f part, so the fit's corner rises. The fc reading itself
-must change before such a filter can show what it buys.
+The leeson row holds at the tt and ss corners and misses at ff_cold, by 0.06 dB, and at
+ff_hot, by 1.3 dB (the table of Benches at the seven corners). At tt's worst run,
+c0_v1, the terms are -3.01 dB (half), +4.77 dB (flicker), +50.57 dB (resonator),
+-154.14 dB (F k T / Ps) and +6.02 dB (calibration). At ff_hot QL falls to 3.36 at the
+same run, against 3.79 at tt, and the temperature is higher. Together they cost about
+1.5 dB.
 
-The worst corner is ff_hot, at c0_v1, with -88.27 dBc/Hz at 2601.2 MHz from
-391.4 uA at 1.2 V (0.47 mW), so FoM = -L + 20log(f0/fm) - 10log(P / 1 mW) comes to
-159.9 dB.
+With the feasibility run's reference diode of 3 by 1 um, fc read about 10 MHz and the
+estimate -88.3 to -91.2 dBc/Hz over the corners (``make extracted`` at commit
+b88e7b1). A one-off reading of the closed loop's ``.noise`` contributions put about
+81 % of the noise at out there on MR. The 40 to 1 mirror multiplies MR's noise into
+MP's drain current, and CB and MR's own conductance filter it only above a few MHz.
+Flicker noise falls with gate area, so MR grew to 12 by 4 um at the same W/L, and fc
+fell to 2.0 MHz (see Sizes tried on the extracted netlist).
+
+The fc reading fits A/f + B to the whole spectrum, and a pole inside the range bends
+the spectrum away from that form. On the first reference diode the fit missed the
+spectrum by up to 64 %, and a fit over 1 kHz to 1 MHz alone gave 0.68 MHz. A one-off
+run on the schematic at tt, on that diode, with an rppd of 200 or 800 um between
+MR's node and MP's gate and CB moved to MP's gate, read fc as 18 and 20 MHz and the
+estimate 2.3 and 2.7 dB worse. The filter lowers the white floor of the spectrum more
+than its 1/f part, so the fit's corner rises. A reading of fc that such a filter
+cannot fool is open, and it stands in signoff/pending with the row.
+
+The worst corner is ff_hot, at c0_v1, with -93.73 dBc/Hz at 2599.7 MHz from
+395.5 uA at 1.2 V (0.47 mW), so FoM = -L + 20log(f0/fm) - 10log(P / 1 mW) comes to
+165.3 dB.
 
 Layout and extraction
 ---------------------
@@ -599,7 +610,7 @@ net                 wiring capacitance, fF
 ==================  =======================
 out                 39.9
 outb                32.2
-pbias               54.9
+pbias               56.5
 bank2_d, bank2_g    7.5, 11.5
 bank1_d, bank1_g    4.7, 8.9
 bank0_d, bank0_g    3.5, 7.7
@@ -618,7 +629,7 @@ against 36.73 fF from the area and fringe on the kit's layer stack (sg13g2_typ.i
 
 signoff's pex check holds the extracted netlist to the schematic and to at least half
 of the capacitance that Magic extracts, and signoff run prints both totals. The
-extracted netlist holds 216.3 fF against Magic's 475.2 fF, so the check refuses it,
+extracted netlist holds 218.3 fF against Magic's 480.7 fF, so the check refuses it,
 and no row gets a value in signoff. That stands as a 'tool:' row in signoff/pending.
 Magic counts the spiral's own metal inside the inductor2 outline and the rppd bodies,
 which the spiral model and the kit's device models carry. On the first cut, a one-off
@@ -631,9 +642,11 @@ Sizes tried on the extracted netlist
 Each attempt below was a one-off run. It changed the size file of a copy of the
 working tree, rebuilt the layout and its extraction with ``make build``, and ran the
 tune and openloop benches on the extracted netlist at tt, ss_hot, ss_cold and ff_hot.
-No make target repeats these runs. All other sizes are those of layout/osc2g4.sizes.
-Every attempt kept the current at 333 uA (tt), 290 uA (ss_hot), 288 uA (ss_cold)
-and 392 uA (ff_hot), within 0.1 uA, because none moved the reference.
+No make target repeats these runs. The first six ran before the openloop bench read
+the Leeson estimate, with the reference diode MR at 3 by 1 um, and all other sizes
+those of layout/osc2g4.sizes. They kept the current at 333 uA (tt), 290 uA (ss_hot),
+288 uA (ss_cold) and 392 uA (ff_hot), within 0.1 uA, because none moved the
+reference.
 
 =============================  ==============================  ===========================  ===========================
 sizes changed                  cover_margin, MHz               gm_min_db                    swing_min, mV
@@ -647,7 +660,7 @@ C1 13.565, C2 11.525
 bank units 10 % longer
 5: spiral w 10, d 190;         27.0, -5.6, -11.4, 25.3         4.98, 3.78, 5.71, 4.42       282.8, 218.0, 278.7, 266.0
 C1 12.0, C2 10.1
-6 (chosen): spiral w 8,        23.8, 24.8, 24.9, 29.3          4.77, 3.66, 5.49, 4.19       293.8, 232.3, 296.4, 272.5
+6: spiral w 8,                 23.8, 24.8, 24.9, 29.3          4.77, 3.66, 5.49, 4.19       293.8, 232.3, 296.4, 272.5
 d 210; C1 9.6, C2 7.4
 =============================  ==============================  ===========================  ===========================
 
@@ -662,22 +675,56 @@ larger spiral raises Rp across the tank and with it the swing and the gain: 15.1
 (attempt 6) gave 232 mV. The 17 nH spiral needs less tank capacitance, so the same
 bank and varactor span a larger share of it, and its coverage is 24 to 29 MHz at the
 four corners. Its gain margin at ss_hot equals attempt 3's: the larger Rp goes to the
-Cgd term, which grows as the tank's capacitance shrinks (see The hand check). Attempt 6 is the chosen design. It holds every
-row at all seven corners (see Benches at the seven corners).
+Cgd term, which grows as the tank's capacitance shrinks (see The hand check).
+Attempt 6 held the current, coverage, gain margin and swing rows at all seven
+corners.
 
-The gain margin row is the tightest, 0.66 dB at ss_hot, and the reference's spread
-over the corners is what limits it. ff_hot draws 391.5 uA against the 400 uA row,
-while ss_hot keeps 290 uA, 74 % of it. A reference whose current falls less at the
-slow corners would turn that spread into gain.
+The Leeson estimate then read -88.3 to -91.2 dBc/Hz over the corners, with fc near
+10 MHz from the reference diode's flicker noise. The attempts below start from
+attempt 6 and change the reference and the current source, at tt, ff_hot and ss_hot.
+MP's and MR's W/L stay at 120 and 3, the 40 to 1 mirror.
+
+=============================  ==============  ==================  ===========  ===========  ==========
+sizes changed                  leeson_max_dbc  idd_max_ua          gm_min_db    swing_min    cover
+                               tt, ff_hot,     tt, ff_hot,         tt, ff_hot,  ss_hot, mV   ss_hot, MHz
+                               ss_hot          ss_hot              ss_hot
+=============================  ==============  ==================  ===========  ===========  ==========
+7 (chosen): MR 12 by 4 um      -95.78, -93.73,  331.9, 395.6,      4.78, 4.24,  232.7        24.7
+                               -95.82           290.3              3.68
+8: MR 24 by 8 um               -96.15, -94.10,  359.9, 424.8,      5.05, 4.48,  254.5        24.5
+                               -96.35           313.8              3.98
+9: as 8, RR 158 um             -96.28, -94.23,  341.7, 403.7,      4.90, 4.34,  240.8        24.6
+                               -96.35           298.2              3.80
+10: as 7, MP 240 by 2 um       -96.75, -94.84,  335.9, 394.0,      5.06, 4.50,  206.3        -14.9
+                               -96.56           292.4              3.87
+11: as 10, C1 9.3, C2 5.2      -95.85, -93.94,  335.5, 393.7,      4.90, 4.34,  227.4        24.7
+                               -95.89           292.2              3.77
+=============================  ==============  ==================  ===========  ===========  ==========
+
+The larger diode took fc from about 10 MHz to 2.0 MHz at tt, and the estimate by
+5.7 dB. In the kit's model a longer diode at the same W/L draws more current, so
+attempts 8 and 9 break the 400 uA row at ff_hot, and a longer RR (attempt 9)
+does not bring it back under. MP at twice the length (attempt 10) adds capacitance at
+out, which lowers every frequency. It gains 1.1 dB at ff_hot only through that lower
+frequency, and loses the top of the band at ss_hot. Re-centred (attempt 11) it reads
+like attempt 7, so MP's own flicker noise is not what sets fc now. Attempt 7 is the
+chosen design. It holds the current, coverage, gain margin and swing rows at all seven
+corners and the leeson row at five (see Benches at the seven corners).
+
+The gain margin row is the tightest of the four that hold, 0.68 dB at ss_hot, and the
+reference's spread over the corners is what limits it. ff_hot draws 395.6 uA against
+the 400 uA row, while ss_hot keeps 290 uA, 73 % of it. A reference whose current falls
+less at the slow corners would turn that spread into gain and into Ps.
 
 The quarter_width fault
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 tests/faults/quarter_width.patch cuts M1 to a quarter of its width. On the extracted
 netlist of the patched copy (``make build`` and the benches outside signoff, a one-off
-run at tt, ss_hot, ss_cold and ff_hot), gm_min_db at ss_hot falls from 3.66 to 2.76 dB,
-under the 3 dB row. With a quarter of Cgd the frequencies rise, and cover_margin_mhz
-falls from 23.8 to -80.3 MHz at tt and from 24.8 to -19.7 MHz at ss_hot. signoff
+run at tt, ss_hot, ss_cold and ff_hot), gm_min_db at ss_hot falls from 3.68 to
+2.78 dB, under the 3 dB row. With a quarter of Cgd the frequencies rise, and
+cover_margin_mhz falls from 23.7 to -79.3 MHz at tt and from 24.7 to -18.9 MHz at
+ss_hot. signoff
 cannot show either catch, because no row gets a value on the extracted netlist while
 pex refuses it, so both [[fault]] entries stand in signoff/pending.
 
@@ -690,10 +737,10 @@ series inductor so that the inductance across both ends stays within 1 %.
 tests/fault.test holds the patched copy's Q across at -20, 27 and 85 C within 5 % of
 half the model's, and its inductance within 1 %. On the extracted netlist of the
 patched copy (a one-off run of the openloop bench at tt and ss_hot), no code has a
-carrier. gm_min_db falls from 4.77 to -3.66 dB at tt and from 3.66 to -7.63 dB at
-ss_hot, and leeson_max_dbc reads 0 dBc/Hz. The design already misses the leeson
-row, and pex gives no row a value in signoff, so both [[fault]] entries, for the
-leeson and the gain margin rows, stand in signoff/pending.
+carrier. gm_min_db falls from 4.78 to -3.70 dB at tt and from 3.68 to -7.61 dB at
+ss_hot, and leeson_max_dbc reads 0 dBc/Hz, against -95.78 and -95.82 dBc/Hz without
+the fault. signoff cannot show either catch while pex gives no row a value, so both
+[[fault]] entries, for the leeson and the gain margin rows, stand in signoff/pending.
 
 The first cut
 -------------

@@ -34,8 +34,8 @@ First round
        which finding R2.1 retired. The common-source stage now floats the spiral
        between drain and gate, so the two swing in antiphase (Pierce circuit).
      - ``make handcheck`` at tt, code 3, vtune 0.6 V: the loop opened at M1's gate
-       crosses zero phase, falling, at 2544.4 MHz with 4.92 dB of gain, and the closed
-       loop settles at 318 mV at out and 234 mV at outb, at 2552.8 MHz.
+       crosses zero phase, falling, at 2543.3 MHz with 4.93 dB of gain, and the closed
+       loop settles at 317 mV at out and 234 mV at outb, at 2551.7 MHz.
    * - 2
      - A loop break at M1's gate removes its DC bias.
      - With the gate on the port, leakage set it to 0.417 to 0.432 V instead of 0.486 V,
@@ -47,7 +47,7 @@ First round
      - tests/openloop.test: openloop-5.1 and 5.1.1, the open-loop supply current at
        the bias point equals the closed loop's within 1 % on the schematic and the
        extracted netlist, and openloop-5.1.2, the deck without its choke fails that
-       test. ``make handcheck`` prints 330.8 uA for both at tt, code 3, vtune 0.6 V.
+       test. ``make handcheck`` prints 329.5 uA for both at tt, code 3, vtune 0.6 V.
    * - 3
      - The break net has no name in the project's extracted netlist.
      - KLayout's extractor names an unlabelled net by number, so the bench cannot find
@@ -73,9 +73,9 @@ First round
      - The first cut's tail is retired. MP, a current source from vdd, feeds M1's
        drain, and M1's gate draws no current, so M1's average current is MP's.
      - The tune bench's idd_max_ua at all seven corners on the extracted netlist
-       (``make extracted``): 287.9 uA (ss_cold) to 391.5 uA (ff_hot), against 400 uA.
-       The kick deck of ``make handcheck`` reads 330.9 uA in oscillation against
-       330.8 uA at DC.
+       (``make extracted``): 283.7 uA (ss_cold) to 395.6 uA (ff_hot), against 400 uA.
+       The kick deck of ``make handcheck`` reads 331.5 uA in oscillation against
+       329.5 uA at DC.
    * - 5
      - The gain budget at 300 uA does not reach 3 dB.
      - A Colpitts at 300 uA with 6 nH at Q 10 gave 0 to 1.1 dB.
@@ -83,7 +83,7 @@ First round
      - Budget gm Rp of at least 7 at ss_hot, never raise the spiral's Q. The
        common-source stage's gain is x n (1 - n), linear in gm (finding R2.1).
      - The openloop bench's gm_min_db on the extracted netlist (``make extracted``):
-       3.66 dB at ss_hot to 5.70 dB at ff_cold, against 3 dB. ``make handcheck`` at tt:
+       3.68 dB at ss_hot to 5.71 dB at ff_cold, against 3 dB. ``make handcheck`` at tt:
        gm Rp is 11.6. The nine-step sweep is not built yet.
    * - 6
      - The Leeson inputs follow the port reference impedance.
@@ -170,11 +170,11 @@ S2 has not been run, because the startup bench is not built yet.
    * - S1
      - The varactor's gate has no DC path, so vtune does not set its bias.
      - ``make review``, tt, code 3, on the common-source stage: with both gates held at
-       vtune as leakage would hold them, the frequency is 2570.6 MHz at both tune ends.
+       vtune as leakage would hold them, the frequency is 2569.5 MHz at both tune ends.
      - high
      - RVD and RVG, 100 squares of rppd each, hold the gates at vdd in the schematic
        and the layout.
-     - ``make review``: as drawn the same runs give 2490.8 and 2568.7 MHz. The tune
+     - ``make review``: as drawn the same runs give 2489.7 and 2567.6 MHz. The tune
        bench's coverage row fails if a code stops tuning.
    * - S2
      - A supply step rings the tank above 90 % of its amplitude, so a slow start can
@@ -191,7 +191,7 @@ S2 has not been run, because the startup bench is not built yet.
        too high a Q.
      - ``make review``, ss_hot, code 7, vtune 0, on the common-source stage: with the
        metal's temperature coefficients removed from a copy of the model, the open loop
-       gives 4.04 dB, where the model gives 3.57 dB.
+       gives 4.06 dB, where the model gives 3.58 dB.
      - high
      - The metal resistance and its skin depth follow the circuit temperature (tc1 and
        tc2 on the model's resistors and inductors).
@@ -261,7 +261,7 @@ as that document reports them, and are not repeated in this repository. The colu
      - high
      - Common-source M1 with the spiral floating between drain and gate, the loop
        opened at the gate, where G = x n (1 - n).
-     - ``make extracted``: gm_min_db of 3.66 dB (ss_hot) to 5.70 dB (ff_cold) on the
+     - ``make extracted``: gm_min_db of 3.68 dB (ss_hot) to 5.71 dB (ff_cold) on the
        extracted netlist. tests/handcheck.test, handcheck-1.1: the hand model of
        x n (1 - n) with the Cgd term within 1.5 dB of the bench's G at tt.
        tests/openloop.test, openloop-4.3: an ideal Pierce reads x n (1 - n) within
@@ -272,7 +272,7 @@ as that document reports them, and are not repeated in this repository. The colu
        and n moved from 0.53 to 0.41 over the codes.
      - high
      - Bank units and the varactor across the spiral, between out and outb.
-     - ``make extracted``: cover_margin_mhz of 23.3 MHz (tt_hot) to 30.9 MHz (ff_cold).
+     - ``make extracted``: cover_margin_mhz of 23.2 MHz (tt_hot) to 30.9 MHz (ff_cold).
        ``make review``: the tuning curves of codes 0, 3 and 7 at tt.
    * - R2.3
      - The Pierce at n = 1/2 misses the swing row at ss_hot.
@@ -280,7 +280,7 @@ as that document reports them, and are not repeated in this repository. The colu
      - high
      - n of 0.55 from the tap capacitors, a 17 nH spiral with 2.15 kOhm across at
        85 C, and 290 uA at ss_hot under the 400 uA ceiling of ff_hot.
-     - ``make extracted``: swing_min_mv of 232.3 mV (ss_hot) to 328.8 mV (ff_cold).
+     - ``make extracted``: swing_min_mv of 232.7 mV (ss_hot) to 328.2 mV (ff_cold).
        tests/handcheck.test, handcheck-2.1: I1 Rp n^2 within 1.5 dB of the closed
        loop's swing at tt.
    * - R2.4
@@ -319,13 +319,13 @@ as that document reports them, and are not repeated in this repository. The colu
      - The gates couple through the cap_cmim blocks CVD and CVG and sit at vdd through
        RVD and RVG.
      - ``make review``: codes 0, 3 and 7 at tt rise monotonically at 0.2 V steps
-       (code 3 from 2490.8 to 2568.7 MHz on the schematic).
+       (code 3 from 2489.7 to 2567.6 MHz on the schematic).
    * - R2.8
      - M1's gate-drain capacitance makes G fall short of x n (1 - n).
      - A model of a 200 um M1 at 0.4 um (Cgd 83 fF) put its cost at about 4.5 dB.
      - medium
      - M1 at the kit's least length, 0.13 um.
-     - ``make handcheck``: the Cgd term is -3.76 dB at tt, code 3, vtune 0.6 V, for
+     - ``make handcheck``: the Cgd term is -3.75 dB at tt, code 3, vtune 0.6 V, for
        53.5 fF. tests/handcheck.test, handcheck-1.1 and 1.2.
    * - R2.9
      - The crossing count rejects every wide sweep of the Pierce.

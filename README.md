@@ -8,8 +8,8 @@ sign-off is the machine's `signoff` command.
 This release holds osc2g4 as a common-source stage, with its schematic, layout,
 extracted netlist, tune and openloop benches and its tests. On the extracted netlist it
 meets the current, coverage, gain margin and swing rows at all seven corners, by the
-benches that `make extracted` runs, but not the leeson row. signoff/pending lists every
-row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
+benches that `make extracted` runs, and the leeson row at five of them. signoff/pending
+lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
 ## The design
