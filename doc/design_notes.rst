@@ -757,30 +757,30 @@ first cut's figures stay in the history of this file.
 Timing
 ------
 
-One whole CI run was timed on a fresh clone of commit b88e7b1, so that ``make build``
+One whole CI run was timed on a fresh clone of commit 2f939c3, so that ``make build``
 made the venv and every netlist, layout and extraction anew, with a copy of the lock
 beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and
 ERRVO_JOBS=2, after every other process of the machine had been moved to its other six
 cores. .ci/run prints the time of each of its steps, and tcltest and signoff print
-their own parts. The whole run took 1156 s.
+their own parts. The whole run took 1157 s.
 
 ================================================  =========
 step                                              wall time
 ================================================  =========
-apt-get update and install                        3 s
-make build, with the venv's install               56 s
-klayout-pex inside it                             20 s
-tclsh tests/all.tcl (335 tests)                   387 s
-signoff run (pex 9 s, spec 9 s, drc 17 s,         51 s
-lvs 15 s, faults 32 s)
-make extracted: tune and openloop at 7 corners    659 s
+apt-get update and install                        4 s
+make build, with the venv's install               64 s
+klayout-pex inside it                             23 s
+tclsh tests/all.tcl (335 tests)                   325 s
+signoff run (pex 8 s, spec 8 s, drc 16 s,         52 s
+lvs 15 s, faults 35 s)
+make extracted: tune and openloop at 7 corners    712 s
 ================================================  =========
 
 signoff runs no bench now, because its pex refuses the extracted netlist. The tests
 take longer than the 5 minutes that the Errvo architecture, section 10, plans, most
 of it in the benches that the openloop, noise and tune tests run.
 
-One tune run of the clone before this one (commit bded546), the tt run of code 0 at
+One tune run of an earlier clone (commit bded546), the tt run of code 0 at
 vtune 0 on the extracted netlist, is 14,819 steps. Run again alone on one core of the
 idle machine, it took 4.7 s, about 3,200 steps a second. A wide .sp sweep of the
 openloop bench (1901 points) took 0.30 s. The Leeson inputs took the openloop bench
