@@ -13,9 +13,24 @@ KPEX_VERSION = 0.6.12
 VENV = build/venv
 KPEX = $(VENV)/kpex-$(KPEX_VERSION)
 
-.PHONY: all build test tune extracted handcheck review clean
+.PHONY: all size sweep build test tune extracted handcheck review clean
 
-all: build tune
+# the main job: the sweep at tt on the schematic, the chosen sizes and a short report
+all: size
+
+# The wiring lowers every frequency of the extracted netlist. errvo openloop at tt, code 3
+# and vtune 0.6 V read 2543.28 MHz on the schematic of the design before the sweep and
+# 2427.74 MHz on its extracted netlist, so the sweep centres the schematic at 2441.75 MHz
+# times their ratio.
+SWEEP_F0 = 2558e6
+
+size: $(NETLISTS)
+	rm -rf build/sweep build/size build/report
+	tclsh bin/errvo size --f0 $(SWEEP_F0)
+
+sweep: $(NETLISTS)
+	rm -rf build/sweep
+	tclsh bin/errvo sweep --f0 $(SWEEP_F0)
 
 build: $(NETLISTS) $(GDS) $(EXTRACTED)
 

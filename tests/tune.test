@@ -85,15 +85,17 @@ test tune-1.1 {outside signoff the tool says how to run the bench} -body {
 } -result {1 {errvo: bench tune runs only under signoff (SIGNOFF_DIR is not set); run it with: signoff sim signoff/osc2g4.toml tune --corner tt --schematic}}
 
 test tune-1.2 {an unknown subcommand fails with usage} -body {
-    errvo sweep
-} -match glob -result {2 {usage: errvo bench tune \[--ikick AMPERES\]
+    errvo nosuch
+} -match glob -result {2 {usage: errvo size *
+       errvo bench tune \[--ikick AMPERES\]
        errvo bench openloop
 *       errvo openloop *}}
 
 test tune-1.3 {an unknown bench fails with usage} -body {
     errvo bench nosuch
 } -match glob -result {2 {errvo: there is no bench nosuch
-usage: errvo bench tune \[--ikick AMPERES\]
+usage: errvo size *
+       errvo bench tune \[--ikick AMPERES\]
 *       errvo openloop *}}
 
 test tune-1.4 {a kick that is not a current fails} -body {

@@ -443,11 +443,11 @@ proc errvo::openloop::temperature {circuit} {
     return [expr {$found + 273.15}]
 }
 
-# The closed-loop deck of a code and tune end: the tune bench's transient with the
+# The closed-loop deck of a code and vtune level: the tune bench's transient with the
 # meter in series with M1's drain, after a .noise run at d at the bias point. The
 # noise run needs an input source with an AC value, which none of the testbench's
 # has, so the deck adds a current source of 0 A DC at d.
-proc errvo::openloop::closed {circuit testbench code end} {
+proc errvo::openloop::closed {circuit testbench code level} {
     variable settings
     set meter [dict get $settings meter]
     set found [errvo::netlist::meter [dict get $circuit cards] [dict get $settings cell] [dict get $settings break] \
@@ -462,17 +462,17 @@ proc errvo::openloop::closed {circuit testbench code end} {
     set flicker [dict get $settings flicker]
 
     # The deck's .save holds for the noise run too, which fails without the names of its vectors.
-    set extra [dict create cards [list "Iprobe 0 $output dc 0 ac 1"] vectors [list $current] \
+    set extra [dict create vtune $level cards [list "Iprobe 0 $output dc 0 ac 1"] vectors [list $current] \
         save {onoise_spectrum onoise_total inoise_total} \
         commands [list [format "noise v(%s) iprobe dec %d %.9g %.9g" $output [dict get $flicker points] \
             [dict get $flicker start] [dict get $flicker stop]] "setplot noise1" "wrdata noise.dat onoise_spectrum"]]
-    return [errvo::tune::deck $metered $testbench $probes $code $end [dict get $errvo::tune::settings ikick] $extra]
+    return [errvo::tune::deck $metered $testbench $probes $code 0 [dict get $errvo::tune::settings ikick] $extra]
 }
 
 # The carrier of a closed-loop run, and where it oscillates steadily, Ps from the
 # fundamentals of d's voltage and the meter's current over the tune bench's settled
 # cycles. A dict of state (as errvo::wave::oscillation gives it) and reason, and where
-# steady, from, to, frequency and ps.
+# steady, from, to, frequency, swing and ps.
 proc errvo::openloop::carrier {folder} {
     lassign [errvo::wrdata::load [file join $folder tran.dat] 4] time output complement supply current
     set tune $errvo::tune::settings
@@ -485,38 +485,50 @@ proc errvo::openloop::carrier {folder} {
     set from [dict get $found from]
     set to [dict get $found to]
     set frequency [dict get $found frequency]
-    return [dict merge $result [dict create from $from to $to frequency $frequency \
+    return [dict merge $result [dict create from $from to $to frequency $frequency swing [dict get $found swing] \
         ps [power $time $output $current $from $to $frequency]]]
 }
 
 # The Leeson estimate and its inputs for each run of the results that has a carrier,
 # after the .noise run at f0 on the opened bench and the closed-loop run of each.
-# Runs is a dict of name and {code end}. A run without a carrier gets a Leeson figure
-# of 0 dBc/Hz, and one whose closed loop does not settle gets the reason in
-# leeson_message too.
+# Runs is a dict of name and {code level}, where level is vtune's (0, {vdd} or volts).
+# A run without a carrier gets a Leeson figure of 0 dBc/Hz, and one whose closed loop
+# does not settle gets the reason in leeson_message too.
 proc errvo::openloop::Leeson {folder circuit testbench results runs jobs title} {
+    lassign [LeesonDecks $folder $circuit $testbench $results $runs $title] results folders
+    errvo::ngspice::simulate $folders $jobs
+    return [LeesonRead $folder $circuit $testbench $results]
+}
+
+# The run folders of the Leeson estimate, prepared but not simulated: gives the results,
+# where a run without a carrier has its figure of 0 dBc/Hz, and the folders to simulate.
+proc errvo::openloop::LeesonDecks {folder circuit testbench results runs title} {
     variable settings
     set opened [Break $circuit]
-    set own [resonator $circuit]
-    set temperature [temperature $circuit]
-    set instance [dict get $testbench instance]
     set folders {}
     dict for {name result} $results {
         if {[dict get $result state] ne "ok" || [dict get $result gm_db] <= 0} {
             dict set results $name leeson_dbc 0.0
             continue
         }
-        lassign [dict get $runs $name] code end
+        lassign [dict get $runs $name] code level
         set run [file join $folder ${name}_noise]
-        errvo::ngspice::prepare $run [deck $circuit $testbench $opened [Levels $code [expr {$end ? "{vdd}" : 0}]] \
+        errvo::ngspice::prepare $run [deck $circuit $testbench $opened [Levels $code $level] \
             {} [dict get $settings z0] "$title, $name, noise at f0" [dict get $result f0]]
         lappend folders $run
         set run [file join $folder ${name}_closed]
-        errvo::ngspice::prepare $run [closed $circuit $testbench $code $end]
+        errvo::ngspice::prepare $run [closed $circuit $testbench $code $level]
         lappend folders $run
     }
-    errvo::ngspice::simulate $folders $jobs
+    return [list $results $folders]
+}
 
+# The Leeson estimate of each run that LeesonDecks prepared, once its folders have run.
+proc errvo::openloop::LeesonRead {folder circuit testbench results} {
+    variable settings
+    set own [resonator $circuit]
+    set temperature [temperature $circuit]
+    set instance [dict get $testbench instance]
     dict for {name result} $results {
         if {[dict exists $result leeson_dbc]} {
             continue
@@ -545,7 +557,7 @@ proc errvo::openloop::Leeson {folder circuit testbench results runs jobs title} 
         set estimate [errvo::leeson::estimate -f0 [dict get $result f0] -fm [dict get $settings offset] \
             -ql [dict get $result ql] -nf $nf -fc $fc -ps $ps -temp $temperature]
         dict set results $name [dict merge $result [dict create nf_db $nf fc $fc ps $ps \
-            leeson_dbc [dict get $estimate leeson_dbc]]]
+            swing [dict get $found swing] leeson_dbc [dict get $estimate leeson_dbc]]]
     }
     return $results
 }
@@ -768,7 +780,7 @@ proc errvo::openloop::main {root arguments} {
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
             dict set cases c${code}_v$end [Levels $code [expr {$end ? "{vdd}" : 0}]]
-            dict set runs c${code}_v$end [list $code $end]
+            dict set runs c${code}_v$end [list $code [expr {$end ? "{vdd}" : 0}]]
         }
     }
     set title "open loop of osc2g4"

@@ -8,8 +8,10 @@ apply {{dir} {
         errvo::loop loop.tcl
         errvo::netlist netlist.tcl
         errvo::ngspice ngspice.tcl
+        errvo::ninestep ninestep.tcl
         errvo::openloop openloop.tcl
         errvo::sparam sparam.tcl
+        errvo::sweep sweep.tcl
         errvo::testbench testbench.tcl
         errvo::tune tune.tcl
         errvo::twoport twoport.tcl

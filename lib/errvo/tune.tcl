@@ -116,11 +116,12 @@ proc errvo::tune::Net {testbench role} {
 
 # The deck of one run. Code bit k sets bk to vdd, and tune end 1 sets vtune to vdd.
 # Extra, a dict, may give cards to add, vectors to write after the bench's own, names
-# to save besides, and control commands to run before the transient.
+# to save besides, control commands to run before the transient, and a vtune level
+# (0, {vdd} or volts) in place of the tune end's.
 proc errvo::tune::deck {circuit testbench probes code end ikick {extra {}}} {
     variable settings
-    set extra [dict merge {cards {} vectors {} save {} commands {}} $extra]
-    set lines [list "* tune bench, code $code, vtune end $end"]
+    set extra [dict merge [dict create cards {} vectors {} save {} commands {} vtune [expr {$end ? "{vdd}" : 0}]] $extra]
+    set lines [list "* tune bench, code $code, vtune [dict get $extra vtune]"]
     foreach card [dict get $circuit cards] {
         lappend lines [lindex $card 1]
     }
@@ -135,7 +136,7 @@ proc errvo::tune::deck {circuit testbench probes code end ikick {extra {}}} {
     foreach bit {0 1 2} {
         lappend levels b$bit=[expr {$code >> $bit & 1 ? "{vdd}" : 0}]
     }
-    lappend levels vtune=[expr {$end ? "{vdd}" : 0}] ikick=$ikick
+    lappend levels vtune=[dict get $extra vtune] ikick=$ikick
     lappend lines ".param [join $levels]"
 
     # closed-loop transient after the kick
