@@ -31,8 +31,9 @@ rises with vtune.
 
 Every size lives in layout/osc2g4.sizes, which the schematic (through xschem/xschemrc)
 and the layout both read. The sizes started from the feasibility run of the plan's
-second review, and were then set on the extracted netlist (see Sizes tried on the
-extracted netlist).
+second review, were then set on the extracted netlist (see Sizes tried on the
+extracted netlist), and M1, the taps and the spiral's inner diameter last came from
+the sweep (see The sweep).
 
 =======  ==========================================================
 pin      use
@@ -135,9 +136,9 @@ frequency both equal the expression at 2.44 GHz. The branch's reactance at 2.44 
 is taken off the series inductor, so the inductance at 2.44 GHz is the Wheeler value.
 The spiral deck of ``make handcheck`` reads the series branch at the band's edges and
 at 1 MHz. Over 2.28 to 2.62 GHz the inductance stays within 0.3 % of its value at
-2.44 GHz, and the series resistance runs from 16.07 to 16.70 Ohm around 16.38 Ohm.
-Towards DC the resistance falls to the drawn DC value and the inductance rises 5.0 %
-above the Wheeler value, to 16.18 nH at 1 MHz, which only the bias path sees.
+2.44 GHz, and the series resistance runs from 15.82 to 16.45 Ohm around 16.14 Ohm.
+Towards DC the resistance falls to the drawn DC value and the inductance rises 5.1 %
+above the Wheeler value, to 15.80 nH at 1 MHz, which only the bias path sees.
 
 Temperature
 ~~~~~~~~~~~
@@ -188,18 +189,18 @@ holds the series and one-port runs to hand values of the equations.
 ==============================  ===========  ===========  ===========
 quantity                        -20 C        27 C         85 C
 ==============================  ===========  ===========  ===========
-L at 2.44 GHz                                15.41 nH
-DC resistance                   7.27 Ohm     8.67 Ohm     10.39 Ohm
-series R at 2.44 GHz            14.40 Ohm    16.38 Ohm    18.76 Ohm
-Q at 2.44 GHz, one port         6.89         6.44         5.98
-Q at 2.44 GHz, across           9.80         8.97         8.15
-L across                        17.01 nH     17.00 nH     16.98 nH
-Rp across                       2.58 kOhm    2.37 kOhm    2.15 kOhm
+L at 2.44 GHz                                15.04 nH
+DC resistance                   7.17 Ohm     8.55 Ohm     10.25 Ohm
+series R at 2.44 GHz            14.18 Ohm    16.14 Ohm    18.48 Ohm
+Q at 2.44 GHz, one port         7.03         6.57         6.08
+Q at 2.44 GHz, across           9.90         9.06         8.21
+L across                        16.55 nH     16.54 nH     16.52 nH
+Rp across                       2.54 kOhm    2.32 kOhm    2.11 kOhm
 ==============================  ===========  ===========  ===========
 
-The geometry is w = 8 um, s = 2.1 um, d = 210 um and 6 turns, with an outer diameter
-of 327.1 um. With an average diameter of 268.6 um and a fill ratio of 0.218, the
-current-sheet expression gives 15.34 nH by hand, 0.4 % below the Wheeler value.
+The geometry is w = 8 um, s = 2.1 um, d = 205.54 um and 6 turns, with an outer
+diameter of 322.64 um. With an average diameter of 264.09 um and a fill ratio of 0.222,
+the current-sheet expression gives 14.98 nH by hand, 0.4 % below the Wheeler value.
 
 The feasibility run of the plan's second review used w = 12 um and d = 140 um. The
 PCell cannot draw that spiral. It raises d to its least inner diameter of 176.26 um,
@@ -221,9 +222,11 @@ L at most       spiral (turns, w, d)    L            Rp across
 ===============  ======================  ===========  ==========
 
 Rp across, which the loop gain and the swing follow, grows with L while the tank's
-capacitance can still shrink to match. The chosen spiral is the best at 17 nH, where
-C1 and C2 still have room above the fixed capacitance of the loads, the devices and
-the wiring (see Sizes tried on the extracted netlist).
+capacitance can still shrink to match. The hand sizing took the best spiral at 17 nH,
+d = 210 um, where C1 and C2 still had room above the fixed capacitance of the loads,
+the devices and the wiring (see Sizes tried on the extracted netlist). The sweep
+then traded some of that L for larger taps and kept the same coil with d = 205.54 um,
+16.5 nH across (see The sweep).
 
 ``make review`` also runs the one port over spirals of 300 um outer diameter with 3 to
 8 turns and widths of 4 to 16 um, as the first cut's spiral was chosen. The best
@@ -245,9 +248,10 @@ and Rp the parallel resistance across the tank. At resonance out carries n and o
 That is linear in gm, so the gain margin is close to the factor by which gm can fall
 before the loop stops starting. M1's gate-drain capacitance Cgd sits across the spiral
 and feeds the gate's signal forward to the drain, and both cost gain. M1 conducts in
-pulses whose mean is MP's current I, so the fundamental I1 of its drain current is
-near 2 I, and the swing at out is I1 Rp n^2, at outb I1 Rp n (1 - n). A larger C1
-(n above 1/2) raises the swing at out for little loss of gain.
+pulses whose mean is MP's current I, so the fundamental I1 of its drain current lies
+between I and 2 I, nearer 2 I the narrower the pulses. The swing at out is I1 Rp n^2,
+at outb I1 Rp n (1 - n). A larger C1 (n above 1/2) raises the swing at out for little
+loss of gain.
 
 The hand check
 ~~~~~~~~~~~~~~
@@ -267,28 +271,28 @@ point, and I1 Rp n^2 within 1.5 dB of the closed loop's swing at out.
 ==========================================  ==============
 quantity                                    tt
 ==========================================  ==============
-M1 current, .op                             321.5 uA
+M1 current, .op                             320.9 uA
 reference current (MR), .op                 8.00 uA
-gm of M1                                    6.19 mS
-Cgd of M1 (intrinsic and overlap)           53.5 fF
-Rp across the tank, without Cgd             1.868 kOhm at 2795 MHz
-x = gm Rp                                   11.56
-n from the capacitances                     0.549
-x n (1 - n)                                 9.14 dB
-Cgd term                                    -3.75 dB
-hand model                                  5.39 dB
-errvo openloop, G at 2543.3 MHz             4.93 dB
-I1, closed loop                             630.0 uA (1.95 times the mean)
-I1 Rp n^2                                   354.3 mV
-closed loop's swing at out                  317.5 mV
+gm of M1                                    5.15 mS
+Cgd of M1 (intrinsic and overlap)           27.5 fF
+Rp across the tank, without Cgd             1.861 kOhm at 2662 MHz
+x = gm Rp                                   9.59
+n from the capacitances                     0.553
+x n (1 - n)                                 7.49 dB
+Cgd term                                    -1.71 dB
+hand model                                  5.79 dB
+errvo openloop, G at 2558.0 MHz             5.38 dB
+I1, closed loop                             520.4 uA (1.61 times the mean)
+I1 Rp n^2                                   296.5 mV
+closed loop's swing at out                  328.3 mV
 ==========================================  ==============
 
-The model stands 0.46 dB above the bench's G and 0.95 dB above the closed loop's
+The model stands 0.41 dB above the bench's G and 0.89 dB below the closed loop's
 swing. The Cgd term is the largest loss of the loop. It grows as the tank's capacitance
-shrinks around a larger spiral, because Cgd becomes a larger share of it, and that is
-why M1 stays at the kit's least length.
-Without the Cgd term the model would stand 4.2 dB above the bench, which
-handcheck-1.1 fails.
+shrinks around a larger spiral and as M1 widens, because Cgd becomes a larger share of
+it, and that is why M1 stays at the kit's least length. Before the sweep, with M1 at
+128 um, it was -3.75 dB. Without the Cgd term the model would stand 2.1 dB above the
+bench, which handcheck-1.1 fails.
 
 Bank, varactor and tuning
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -303,14 +307,14 @@ tuning curves at tt on the schematic. Every curve is monotonic.
 =======  =========  =========  =========  =========  =========  =========  =========
 code     0 V        0.2 V      0.4 V      0.6 V      0.8 V      1.0 V      1.2 V
 =======  =========  =========  =========  =========  =========  =========  =========
-0        2623.5     2645.5     2674.5     2696.8     2707.6     2712.4     2714.5
-3        2489.7     2508.5     2533.5     2552.6     2561.7     2565.8     2567.6
-7        2333.8     2349.3     2370.1     2386.0     2393.5     2396.8     2398.3
+0        2638.7     2661.3     2690.4     2712.9     2724.0     2728.9     2730.9
+3        2503.8     2523.0     2548.0     2567.3     2576.7     2580.9     2582.6
+7        2346.1     2361.8     2382.6     2398.6     2406.2     2409.6     2411.1
 =======  =========  =========  =========  =========  =========  =========  =========
 
 The curves flatten above about 0.8 V, where the pair has reached depletion. With the
 gates held at vtune, as leakage would hold them without RVD and RVG, code 3 reads
-2569.5 MHz at both tune ends in the same review, against 2489.7 to 2567.6 MHz as
+2585.5 MHz at both tune ends in the same review, against 2503.8 to 2582.6 MHz as
 drawn.
 
 Current
@@ -322,8 +326,8 @@ the fastest corner sets the ceiling. The tune bench's idd_max_ua on the extracte
 netlist runs from 283.7 uA at ss_cold to 395.6 uA at ff_hot (see Benches at the
 seven corners), 4.4 uA under the 400 uA row. Because M1's gate draws no current and
 MP is a current source, the supply current in oscillation stays close to its DC
-value. The kick deck of ``make handcheck`` reads 331.5 uA over its last 10 ns against
-329.5 uA at DC, 0.6 % more.
+value. The kick deck of ``make handcheck`` reads 330.8 uA over its last 10 ns against
+328.9 uA at DC, 0.6 % more.
 
 Benches at the seven corners
 ----------------------------
@@ -349,48 +353,49 @@ gain margin and a Leeson figure of 0 dBc/Hz.
 signoff's pex refuses the project's extracted netlist (see Extraction), so signoff
 gets no value for any row. The figures below come from the same benches run outside
 signoff by ``make extracted`` on build/extract/osc2g4.spice. Every corner meets the
-current, coverage, gain margin and swing rows. The leeson row of -95 dBc/Hz holds at
-the tt and ss corners and misses at ff_cold and ff_hot (see The Leeson estimate).
+current, coverage, gain margin, swing and leeson rows.
 
 =========  ==========  ============  ==========  ===========  ==============  ==============
 corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb   leeson_max_dbc
 =========  ==========  ============  ==========  ===========  ==============  ==============
-tt         331.9       23.7 MHz      4.78        293.2 mV     222.1 mV        -95.78
-tt_cold    329.8       23.8 MHz      5.48        318.1 mV     242.8 mV        -96.29
-tt_hot     336.9       23.2 MHz      3.86        262.4 mV     197.1 mV        -95.11
-ss_cold    283.7       24.9 MHz      5.47        292.5 mV     229.5 mV        -96.98
-ss_hot     290.3       24.7 MHz      3.68        232.7 mV     179.6 mV        -95.82
-ff_cold    388.3       30.9 MHz      5.71        328.2 mV     250.6 mV        -94.94
-ff_hot     395.6       29.2 MHz      4.24        274.3 mV     200.9 mV        -93.73
+tt         331.4       23.8 MHz      4.93        299.1 mV     232.2 mV        -97.91
+tt_cold    329.3       23.8 MHz      5.81        326.9 mV     255.0 mV        -98.76
+tt_hot     336.4       23.4 MHz      3.81        265.1 mV     204.4 mV        -96.89
+ss_cold    283.0       24.8 MHz      5.52        288.8 mV     227.2 mV        -99.11
+ss_hot     289.5       24.6 MHz      3.34        224.4 mV     174.2 mV        -97.11
+ff_cold    387.8       31.6 MHz      6.42        345.5 mV     269.5 mV        -97.71
+ff_hot     395.2       29.9 MHz      4.54        289.4 mV     220.5 mV        -95.92
 =========  ==========  ============  ==========  ===========  ==============  ==============
 
-The least gain margin is at ss_hot, code 7 at vtune 0, 0.68 dB above the row,
-and the least swing is at ss_hot too, 33 mV above it. Each code's range overlaps
-the next by at least 23 MHz, and that overlap, not either edge of the band, sets the
+The least gain margin is at ss_hot, code 7 at vtune 0, 0.34 dB above the row, the
+least swing is at ss_hot too, 24 mV above it, and the highest Leeson estimate is at
+ff_hot, code 0 at vtune 1.2 V, 0.92 dB under its row. Each code's range overlaps the
+next by at least 23 MHz, and that overlap, not either edge of the band, sets the
 coverage margin at every corner. The same benches on the schematic
 (``tclsh bin/errvo bench NAME --corner CORNER --netlist build/netlist/osc2g4.spice
---dir DIR``, run once at each corner for this table) meet the rows too, with their
-frequencies 5.0 % higher at code 0 and 3.5 % higher at code 7.
+--dir DIR``, run once at each corner for this table) read every frequency 3 to 4.7 %
+higher. The design is centred for the extracted netlist, so on the schematic the ff
+corners lose the bottom of the band and ff_hot misses the leeson row. The rows are
+judged on the extracted netlist.
 
-=========  ============  ==========  ===========  =================  =================
-corner     cover_margin  gm_min_db   swing_min    code 0, extracted  code 7, extracted
-           schematic     schematic   schematic    vs schematic       vs schematic
-=========  ============  ==========  ===========  =================  =================
-tt         29.3 MHz      4.57        305.1 mV     -5.06 %            -3.55 %
-tt_cold    28.8 MHz      5.23        329.6 mV     -5.01 %            -3.51 %
-tt_hot     28.8 MHz      3.72        274.0 mV     -5.10 %            -3.58 %
-ss_cold    20.3 MHz      5.26        308.4 mV     -5.05 %            -3.41 %
-ss_hot     20.5 MHz      3.58        247.7 mV     -5.07 %            -3.44 %
-ff_cold    27.3 MHz      5.41        338.1 mV     -4.97 %            -3.54 %
-ff_hot     6.6 MHz       4.03        283.3 mV     -5.08 %            -3.65 %
-=========  ============  ==========  ===========  =================  =================
+=========  ============  ==========  ===========  ==============  =================  =================
+corner     cover_margin  gm_min_db   swing_min    leeson_max_dbc  code 0, extracted  code 7, extracted
+           schematic     schematic   schematic    schematic       vs schematic       vs schematic
+=========  ============  ==========  ===========  ==============  =================  =================
+tt         29.4 MHz      4.91        312.1 mV     -96.85          -4.60 %            -3.14 %
+tt_cold    29.3 MHz      5.75        339.0 mV     -97.66          -4.57 %            -3.13 %
+tt_hot     28.9 MHz      3.84        278.2 mV     -95.89          -4.61 %            -3.15 %
+ss_cold    19.9 MHz      5.49        304.5 mV     -98.17          -4.49 %            -2.97 %
+ss_hot     20.1 MHz      3.39        238.9 mV     -96.33          -4.49 %            -2.99 %
+ff_cold    -12.8 MHz     6.31        354.8 mV     -96.50          -4.60 %            -3.21 %
+ff_hot     -24.2 MHz     4.51        298.9 mV     -94.76          -4.68 %            -3.28 %
+=========  ============  ==========  ===========  ==============  =================  =================
 
 The code columns compare the tune bench's frequency at vtune 0. The extracted
-netlist's gain margin stands 0.1 to 0.3 dB above the schematic's. Its wiring adds
-capacitance to vss at out and outb, so Cgd is a smaller share of the tank. The
-schematic's Leeson figures run 1.3 to 1.7 dB worse than the extracted netlist's at
-every corner, -92.1 dBc/Hz at ff_hot to -95.5 dBc/Hz at ss_cold, mostly because its
-frequencies are higher.
+netlist's gain margin stands within 0.11 dB of the schematic's, below it at tt_hot and
+ss_hot and above it elsewhere. The schematic's Leeson figures run 0.8 to 1.2 dB worse
+than the extracted netlist's at every corner, mostly because its frequencies are
+higher.
 
 The per-code open-loop figures at tt on the extracted netlist, which
 ``make extracted`` writes to build/extracted/openloop.tt.txt:
@@ -398,27 +403,29 @@ The per-code open-loop figures at tt on the extracted netlist, which
 =======  ==========  ========  ===========  ========  ======  ======  ========
 run      f0 MHz      gm_db     s21_gm_db    me_db     ql      k       z0 Ohm
 =======  ==========  ========  ===========  ========  ======  ======  ========
-c0_v0    2478.141    5.076     3.752        1.347     3.853   0.583   368.0
-c0_v1    2557.165    5.206     3.690        1.543     3.785   0.560   361.6
-c1_v0    2442.139    5.072     3.792        1.305     3.910   0.590   372.0
-c1_v1    2517.680    5.200     3.734        1.495     3.843   0.567   365.8
-c2_v0    2403.740    5.001     3.814        1.216     3.945   0.603   375.1
-c2_v1    2475.654    5.128     3.762        1.398     3.881   0.580   369.2
-c3_v0    2370.862    5.000     3.850        1.179     4.001   0.611   379.0
-c3_v1    2439.797    5.125     3.802        1.357     3.938   0.587   373.3
-c4_v0    2331.187    4.839     3.847        1.031     4.005   0.632   380.5
-c4_v1    2396.535    4.963     3.807        1.199     3.946   0.609   375.0
-c5_v0    2301.071    4.840     3.881        0.999     4.059   0.639   384.3
-c5_v1    2363.864    4.963     3.844        1.163     4.002   0.616   378.9
-c6_v0    2268.925    4.775     3.895        0.924     4.090   0.653   387.1
-c6_v1    2329.041    4.896     3.863        1.082     4.035   0.629   381.9
-c7_v0    2241.149    4.778     3.926        0.896     4.144   0.660   390.7
-c7_v1    2299.039    4.898     3.898        1.050     4.090   0.636   385.7
+c0_v0    2505.317    5.358     5.509        0.242     5.461   0.547   540.2
+c0_v1    2586.095    5.522     5.471        0.400     5.387   0.523   527.5
+c1_v0    2468.662    5.347     5.543        0.211     5.533   0.555   547.2
+c1_v1    2545.854    5.508     5.509        0.363     5.462   0.531   534.7
+c2_v0    2429.444    5.248     5.545        0.130     5.560   0.569   554.6
+c2_v1    2502.906    5.405     5.515        0.276     5.492   0.545   542.1
+c3_v0    2396.004    5.241     5.578        0.103     5.631   0.577   561.5
+c3_v1    2466.401    5.395     5.551        0.245     5.565   0.553   549.1
+c4_v0    2355.341    5.024     5.535        -0.039    5.596   0.599   569.3
+c4_v1    2422.053    5.175     5.513        0.094     5.533   0.574   556.8
+c5_v0    2324.742    5.021     5.566        -0.061    5.665   0.607   576.1
+c5_v1    2388.831    5.170     5.546        0.068     5.605   0.582   563.7
+c6_v0    2291.962    4.931     5.563        -0.129    5.688   0.620   583.5
+c6_v1    2353.302    5.077     5.546        -0.005    5.630   0.595   571.1
+c7_v0    2263.764    4.930     5.593        -0.148    5.756   0.627   590.2
+c7_v1    2322.821    5.075     5.578        -0.027    5.701   0.603   577.9
 =======  ==========  ========  ===========  ========  ======  ======  ========
 
 The open-loop f0 lies 0.4 to 0.5 % below the closed loop's frequency from the tune
-bench at the same code and tune end. The loaded Q of the loop, 3.8 to 4.1, is above
-the first cut's 2.7, because M1's gate loads its tap with no real conductance. K stays
+bench at the same code and tune end. The loaded Q of the loop, 5.4 to 5.8, is above
+the first cut's 2.7, because M1's gate loads its tap with no real conductance, and
+above the 3.8 to 4.1 of the design before the sweep, whose taps were smaller and whose
+M1 was twice as wide. K stays
 below 1 at the reference impedance, and no row reads it.
 
 The Leeson estimate
@@ -515,30 +522,31 @@ build/extracted/openloop.tt.txt:
 =======  ======  =========  ==========  =====  ============
 run      F, dB   fc, MHz    Ps, dBm     QL     L, dBc/Hz
 =======  ======  =========  ==========  =====  ============
-c0_v0    8.63    2.01       -10.98      3.85   -96.28
-c0_v1    8.78    2.00       -10.91      3.79   -95.78
-c1_v0    8.61    2.00       -11.00      3.91   -96.54
-c1_v1    8.76    2.00       -10.94      3.84   -96.05
-c2_v0    8.53    2.00       -11.05      3.95   -96.79
-c2_v1    8.67    2.00       -10.98      3.88   -96.32
-c3_v0    8.51    2.00       -11.07      4.00   -97.03
-c3_v1    8.65    2.00       -11.00      3.94   -96.57
-c4_v0    8.36    2.00       -11.15      4.01   -97.25
-c4_v1    8.50    2.00       -11.08      3.95   -96.82
-c5_v0    8.34    2.00       -11.17      4.06   -97.48
-c5_v1    8.48    2.00       -11.10      4.00   -97.06
-c6_v0    8.27    2.00       -11.22      4.09   -97.69
-c6_v1    8.40    2.00       -11.15      4.04   -97.29
-c7_v0    8.25    2.00       -11.24      4.14   -97.91
-c7_v1    8.38    2.00       -11.17      4.09   -97.52
+c0_v0    8.20    3.09       -10.93      5.46   -98.36
+c0_v1    8.34    3.08       -10.86      5.39   -97.91
+c1_v0    8.18    3.09       -10.95      5.53   -98.60
+c1_v1    8.32    3.08       -10.88      5.46   -98.16
+c2_v0    8.10    3.09       -11.01      5.56   -98.81
+c2_v1    8.24    3.08       -10.93      5.49   -98.39
+c3_v0    8.08    3.09       -11.03      5.63   -99.03
+c3_v1    8.22    3.08       -10.96      5.57   -98.63
+c4_v0    7.94    3.08       -11.14      5.60   -99.16
+c4_v1    8.07    3.08       -11.06      5.53   -98.78
+c5_v0    7.92    3.08       -11.16      5.67   -99.38
+c5_v1    8.05    3.08       -11.08      5.61   -99.01
+c6_v0    7.85    3.08       -11.23      5.69   -99.54
+c6_v1    7.98    3.08       -11.14      5.63   -99.19
+c7_v0    7.84    3.08       -11.25      5.76   -99.75
+c7_v1    7.96    3.08       -11.16      5.70   -99.41
 =======  ======  =========  ==========  =====  ============
 
-The leeson row holds at the tt and ss corners and misses at ff_cold, by 0.06 dB, and at
-ff_hot, by 1.3 dB (the table of Benches at the seven corners). At tt's worst run,
-c0_v1, the terms are -3.01 dB (half), +4.77 dB (flicker), +50.57 dB (resonator),
--154.14 dB (F k T / Ps) and +6.02 dB (calibration). At ff_hot QL falls to 3.36 at the
-same run, against 3.79 at tt, and the temperature is higher. Together they cost about
-1.5 dB.
+The leeson row holds at every corner, by 0.92 dB at ff_hot, the worst (the table of
+Benches at the seven corners). At tt's worst run, c0_v1, the terms are -3.01 dB
+(half), +6.11 dB (flicker), +47.61 dB (resonator), -154.63 dB (F k T / Ps) and
++6.02 dB (calibration). At ff_hot QL falls to 4.75 at the same run, against 5.39 at tt,
+and the temperature is higher. Together they cost about 2 dB. The design before the
+sweep, M1 of 128 um with C1 + C2 of 223 fF, read QL of 3.8 to 4.1 at tt and
+-93.73 dBc/Hz at ff_hot, 1.27 dB over the row (``make extracted`` at commit 8171379).
 
 With the feasibility run's reference diode of 3 by 1 um, fc read about 10 MHz and the
 estimate -88.3 to -91.2 dBc/Hz over the corners (``make extracted`` at commit
@@ -546,7 +554,8 @@ b88e7b1). A one-off reading of the closed loop's ``.noise`` contributions put ab
 81 % of the noise at out there on MR. The 40 to 1 mirror multiplies MR's noise into
 MP's drain current, and CB and MR's own conductance filter it only above a few MHz.
 Flicker noise falls with gate area, so MR grew to 12 by 4 um at the same W/L, and fc
-fell to 2.0 MHz (see Sizes tried on the extracted netlist).
+fell to 2.0 MHz (see Sizes tried on the extracted netlist). With the sweep's narrower
+M1 and larger taps it reads 3.1 MHz.
 
 The fc reading fits A/f + B to the whole spectrum, and a pole inside the range bends
 the spectrum away from that form. On the first reference diode the fit missed the
@@ -557,9 +566,9 @@ estimate 2.3 and 2.7 dB worse. The filter lowers the white floor of the spectrum
 than its 1/f part, so the fit's corner rises. A reading of fc that such a filter
 cannot fool is open, and it stands in signoff/pending with the row.
 
-The worst corner is ff_hot, at c0_v1, with -93.73 dBc/Hz at 2599.7 MHz from
-395.5 uA at 1.2 V (0.47 mW), so FoM = -L + 20log(f0/fm) - 10log(P / 1 mW) comes to
-165.3 dB.
+The worst corner is ff_hot, at c0_v1, with -95.92 dBc/Hz at 2643.8 MHz from
+395.0 uA at 1.2 V (0.47 mW), so FoM = -L + 20log(f0/fm) - 10log(P / 1 mW) comes to
+167.6 dB.
 
 Layout and extraction
 ---------------------
@@ -577,9 +586,8 @@ for each bank bit, CKkD, MKk and CKkG, and the varactor row, CVD, the two PMOS i
 well and CVG. The reference MR, RR and CB and the feed RT sit away from out and outb,
 and the quiet nets run on Metal3. Every pin and every inner net that a bench or the
 extraction uses carries a label in the top cell. signoff's drc and lvs pass. The cell
-is 361 um wide, the spiral's width, and its area of 192,600 um2 misses the stretch
-row of 150,000 um2 (signoff run prints it), because the 17 nH spiral alone is 327 um
-across.
+is 382.7 by 493.4 um, and its area of 188,800 um2 misses the stretch row of
+150,000 um2 (signoff run prints it). The spiral alone is 322.6 um across.
 
 ``make build`` extracts build/extract/osc2g4.spice from build/gds/osc2g4.gds with
 klayout-pex 0.6.12 and its 2.5D capacitance engine, in a Python 3.12 venv that the
@@ -596,8 +604,8 @@ its netlist.
   diffusion. layout/extract.py merges the fingers on the same nets into one device of
   ng fingers, whose diffusion the kit's model computes for the PCell's shared
   fingers, as in the schematic. The fingers deck of ``make review`` runs both forms
-  of M1 at its tt operating point. The 16 fingers as the extractor writes them read
-  102.0 fF at the drain at 2.44 GHz, and the merged device 78.1 fF, 24.0 fF less.
+  of M1 at its tt operating point. The 8 fingers as the extractor writes them read
+  51.0 fF at the drain at 2.44 GHz, and the merged device 39.8 fF, 11.2 fF less.
 - The substrate net is joined to vss and each well to its ntap1 net, as the tap cells
   tie them. The labelled nets keep their names, and the subcircuit's ports follow the
   schematic's order, which the post step checks against the ports it writes.
@@ -608,16 +616,16 @@ its netlist.
 ==================  =======================
 net                 wiring capacitance, fF
 ==================  =======================
-out                 39.9
-outb                32.2
-pbias               56.5
+out                 35.4
+outb                29.1
+pbias               56.4
 bank2_d, bank2_g    7.5, 11.5
 bank1_d, bank1_g    4.7, 8.9
 bank0_d, bank0_g    3.5, 7.7
 varactor_d          9.2
 varactor_g          10.0
 varactor_well       7.8
-vdd                 60.7
+vdd                 62.6
 ==================  =======================
 
 Most of out's and outb's wiring goes to vss. Of out's, 6.2 fF goes to pbias and 5.9 fF
@@ -629,7 +637,7 @@ against 36.73 fF from the area and fringe on the kit's layer stack (sg13g2_typ.i
 
 signoff's pex check holds the extracted netlist to the schematic and to at least half
 of the capacitance that Magic extracts, and signoff run prints both totals. The
-extracted netlist holds 218.3 fF against Magic's 480.7 fF, so the check refuses it,
+extracted netlist holds 211.6 fF against Magic's 468.7 fF, so the check refuses it,
 and no row gets a value in signoff. That stands as a 'tool:' row in signoff/pending.
 Magic counts the spiral's own metal inside the inductor2 outline and the rppd bodies,
 which the spiral model and the kit's device models carry. On the first cut, a one-off
@@ -643,8 +651,8 @@ Each attempt below was a one-off run. It changed the size file of a copy of the
 working tree, rebuilt the layout and its extraction with ``make build``, and ran the
 tune and openloop benches on the extracted netlist at tt, ss_hot, ss_cold and ff_hot.
 No make target repeats these runs. The first six ran before the openloop bench read
-the Leeson estimate, with the reference diode MR at 3 by 1 um, and all other sizes
-those of layout/osc2g4.sizes. They kept the current at 333 uA (tt), 290 uA (ss_hot),
+the Leeson estimate, with the reference diode MR at 3 by 1 um, M1 at 128 um in 16
+fingers, and all other sizes as in attempt 7. They kept the current at 333 uA (tt), 290 uA (ss_hot),
 288 uA (ss_cold) and 392 uA (ff_hot), within 0.1 uA, because none moved the
 reference.
 
@@ -689,7 +697,7 @@ sizes changed                  leeson_max_dbc  idd_max_ua          gm_min_db    
                                tt, ff_hot,     tt, ff_hot,         tt, ff_hot,  ss_hot, mV   ss_hot, MHz
                                ss_hot          ss_hot              ss_hot
 =============================  ==============  ==================  ===========  ===========  ==========
-7 (chosen): MR 12 by 4 um      -95.78, -93.73,  331.9, 395.6,      4.78, 4.24,  232.7        24.7
+7: MR 12 by 4 um               -95.78, -93.73,  331.9, 395.6,      4.78, 4.24,  232.7        24.7
                                -95.82           290.3              3.68
 8: MR 24 by 8 um               -96.15, -94.10,  359.9, 424.8,      5.05, 4.48,  254.5        24.5
                                -96.35           313.8              3.98
@@ -707,26 +715,217 @@ attempts 8 and 9 break the 400 uA row at ff_hot, and a longer RR (attempt 9)
 does not bring it back under. MP at twice the length (attempt 10) adds capacitance at
 out, which lowers every frequency. It gains 1.1 dB at ff_hot only through that lower
 frequency, and loses the top of the band at ss_hot. Re-centred (attempt 11) it reads
-like attempt 7, so MP's own flicker noise is not what sets fc now. Attempt 7 is the
-chosen design. It holds the current, coverage, gain margin and swing rows at all seven
-corners and the leeson row at five (see Benches at the seven corners).
+like attempt 7, so MP's own flicker noise is not what sets fc now. Attempt 7 was the
+design until the sweep. It held the current, coverage, gain margin and swing rows at
+all seven corners and the leeson row at five, with 0.68 dB of gain margin at ss_hot.
 
-The gain margin row is the tightest of the four that hold, 0.68 dB at ss_hot, and the
-reference's spread over the corners is what limits it. ff_hot draws 395.6 uA against
-the 400 uA row, while ss_hot keeps 290 uA, 73 % of it. A reference whose current falls
-less at the slow corners would turn that spread into gain and into Ps.
+The reference's spread over the corners limits the gain margin and the swing at
+ss_hot. ff_hot draws 395.2 uA against the 400 uA row, while ss_hot keeps 289.5 uA,
+73 % of it. A reference whose current falls less at the slow corners would turn that
+spread into gain and into Ps.
+
+The sweep
+---------
+
+``make sweep`` runs the nine-step sweep of the thesis, "Design of a 60 GHz VCO Hybrid
+Microstrip Resonator in a 0.13 um SiGe Process", section 5.3, on the schematic at tt.
+Its grid is M1's width, in fingers of 8 um at MP's fixed current, against the sum of
+C1 and C2, held at the size file's ratio of the two and drawn as squares of cap_cmim.
+For each point the sweep searches the spiral's inner diameter so that the opened
+loop's f0 at code 3 and vtune 0.6 V lands within 0.1 % of its target, and keeps the
+spiral between the PCell's least inner diameter and an outer diameter of 340 um. The
+target is 2558 MHz, the schematic's frequency for an extracted netlist at the band's
+centre of 2441.75 MHz (the Makefile gives the ratio it comes from). A point whose
+spiral cannot reach the target is listed with the frequency it reaches. Each point
+that lands then gets the openloop bench's figures, the Leeson estimate and its inputs,
+the gain margin opened at ss_hot on the same netlist, and the nine steps by hand.
+
+The nine steps
+~~~~~~~~~~~~~~
+
+lib/errvo/ninestep.tcl holds the thesis's equations 2.19 to 2.21 and its step 2, and
+tests/ninestep.test runs its worked example as a test vector. From its own inputs
+step 2 gives a lossless loaded Q of 7.46, where the thesis prints 7.2. Steps 4 and 5
+use the printed 7.2, and the insertion loss of 5.3 dB comes from the lossy loaded Q of
+3.9, as section 2.2.3.2 says, not from the lossless one that step 5 names (16.1 dB).
+Step 9 prints Ps = 0.00045 W, but its -88.8 dBc/Hz follows from step 7's -6.5 dBm.
+The test keeps each printed value and checks the one that the thesis's result follows.
+
+For the common-source stage the amplifier is M1's gm and the conductance gout at its
+drain (M1's and MP's output conductance), and the resonator is everything else. A
+deck of the resonator alone, with M1 and MP replaced by their capacitances at the bias
+point, drives a current across the spiral. The phase slope of its impedance gives the
+resonator's own Q, QR, and its real part at resonance the parallel resistance Rres.
+The drain's share n of the spiral's voltage comes from the same run, and a spiral
+alone beside it gives the spiral's own Q, so the capacitors' Q follows from equation
+2.19. gout stands across the spiral as gout n^2, so the lossless loaded Q is
+1 / (gout n^2 X) with X = Rres / QR, and the amplifier's gain into a lossless resonator
+is gm (1 - n) / (gout n). The gain margin by the nine steps is that gain less the
+insertion loss. tests/ninestep.test holds it to the loop gain worked by hand for one
+set of elements, and tests/sweep.test, sweep-5.1, holds the resonator reading to an
+ideal tank's closed-form Q. The sweep's CSV also gives the lossless loaded Q and the
+insertion loss that the bench's QL and the resonator's QR give through equations 2.20
+and 2.21.
+
+The nine steps stand 1.35 to 4.74 dB above the openloop bench's gain margin over the
+grid, more for the wider devices and the smaller taps. They leave out M1's gate-drain
+capacitance, which feeds the gate's signal forward to the drain (see The hand check),
+and its share of the tank grows with M1's width and as the taps shrink.
+
+The chooser
+~~~~~~~~~~~
+
+The gain margin and leeson rows bound the sweep's figures most tightly. Each point's
+margin to a row is its figure less the loss that the row's worst case adds on the
+extracted netlist, and the sweep chooses the point whose smaller margin is the
+greatest, among those that meet the core current row. Margins within 0.01 dB count as
+equal, and the lower Leeson estimate then decides. The losses come from the extracted
+runs of six sizings at the seven corners. Each was a one-off run that changed the size
+file of a copy of the working tree, rebuilt it with ``make build`` and ran the tune and
+openloop benches on its extracted netlist, as ``make extracted`` does. The gain
+margin's loss runs from the sweep's reading at ss_hot, code 3, vtune 0.6 V on the
+schematic to gm_min_db at ss_hot, and the Leeson estimate's from the sweep's reading
+at tt to leeson_max_dbc over the seven corners, which ff_hot sets for every sizing.
+
+============================  ==========  ==========  ======  ===========  ===========  ======
+sizing                        gm at       gm_min_db   loss    Leeson at    leeson_max   loss
+(M1 um, C1 + C2 fF, d um)     ss_hot, dB  ss_hot, dB  dB      tt, dBc/Hz   dBc/Hz       dB
+============================  ==========  ==========  ======  ===========  ===========  ======
+128, 223, 208.12              4.08        3.68        0.40    -95.28       -93.73       1.55
+128, 460, 173.63              3.64        3.10        0.54    -97.69       -95.80       1.89
+96, 460, 182.76               3.78        3.17        0.61    -98.04       -96.11       1.93
+64, 460, 192.93               3.73        3.02        0.70    -98.38       -96.44       1.94
+64, 540, 181.88               3.40        2.70        0.71    -98.84       -96.90       1.94
+64, 380, 205.54 (chosen)      4.02        3.34        0.69    -97.82       -95.92       1.90
+============================  ==========  ==========  ======  ===========  ===========  ======
+
+The sweep's figures in this table come from ``tclsh bin/errvo sweep --f0 2558e6`` on
+the design before the sweep, and the first row stands for that design, whose spiral
+was drawn at d = 210 um. The chooser takes the largest loss of each kind, rounded up,
+0.71 dB and 1.95 dB. The losses grow as M1 narrows, and the gain margin's also as C
+grows. The 64 um sizing at 540 fF, whose Leeson estimate is the best, misses the gain
+margin row with 2.70 dB and the swing row with 198.9 mV at ss_hot, and at 460 fF the
+gain margin row holds by only 0.02 dB.
+
+The design before the sweep, M1 of 128 um with C1 + C2 of 223 fF, missed the leeson
+row at ff_hot by 1.27 dB. The sweep's Leeson estimate falls with a larger C and a
+narrower M1. A larger C raises the loaded Q and lets the spiral shrink, and a narrower
+M1 loads the drain with less output conductance and its gate-drain capacitance costs
+less gain. The gain margin at ss_hot sets how far that can go.
+
+The table of one run
+~~~~~~~~~~~~~~~~~~~~
+
+``make sweep`` on the chosen design, with ERRVO_JOBS=2, prints these tables. The chosen
+point is marked with a star.
+
+::
+
+   gain margin, dB (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      5.53      5.38*     5.19      4.96
+   96         failed      5.30      5.28      5.19      5.06      4.88
+   128          4.86      4.92      4.94      4.89      4.79      4.67
+   160          4.47      4.55      4.58      4.56      4.50      4.40
+   192          4.12      4.20      4.25      4.24      4.20      4.12
+   256          3.51      3.59      3.65      3.66      3.64      3.58
+
+   gain margin at the worst corner, dB (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      4.28      4.02*     3.72      3.40
+   96         failed      4.34      4.21      4.02      3.78      3.51
+   128          4.10      4.08      3.99      3.84      3.64      3.41
+   160          3.79      3.79      3.72      3.59      3.43      3.22
+   192          3.49      3.49      3.44      3.33      3.19      3.01
+   256          2.93      2.94      2.91      2.82      2.70      2.55
+
+   gain margin by the nine steps, dB (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      7.60      7.16*     6.73      6.30
+   96         failed      8.36      7.93      7.50      7.07      6.65
+   128          8.81      8.45      8.03      7.60      7.17      6.76
+   160          8.78      8.42      8.00      7.57      7.15      6.75
+   192          8.65      8.30      7.88      7.46      7.05      6.65
+   256          8.25      7.91      7.51      7.10      6.71      6.33
+
+   nine steps less simulated gain margin, dB (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      2.07      1.78*     1.54      1.35
+   96         failed      3.06      2.66      2.31      2.01      1.76
+   128          3.96      3.53      3.10      2.71      2.38      2.10
+   160          4.30      3.87      3.41      3.00      2.65      2.35
+   192          4.53      4.10      3.63      3.21      2.85      2.53
+   256          4.74      4.32      3.86      3.44      3.07      2.75
+
+   loaded Q from the phase slope (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      4.97      5.33*     5.66      5.94
+   96         failed      4.02      4.40      4.75      5.07      5.36
+   128          3.33      3.64      4.00      4.34      4.65      4.93
+   160          3.09      3.37      3.71      4.03      4.33      4.61
+   192          2.91      3.18      3.49      3.80      4.09      4.36
+   256          2.68      2.92      3.20      3.48      3.75      3.99
+
+   Leeson estimate at 1 MHz, dBc/Hz (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed    -97.15    -97.82*   -98.38    -98.84
+   96         failed    -95.78    -96.64    -97.40    -98.04    -98.58
+   128        -94.42    -95.27    -96.18    -96.99    -97.68    -98.27
+   160        -94.01    -94.88    -95.81    -96.65    -97.36    -97.98
+   192        -93.71    -94.58    -95.53    -96.37    -97.09    -97.71
+   256        -93.36    -94.21    -95.13    -95.96    -96.65    -97.24
+
+   margin to the tighter of the gain margin and leeson rows, dB (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed      0.20      0.31*     0.01     -0.31
+   96         failed     -1.17     -0.31      0.31      0.07     -0.20
+   128         -2.53     -1.68     -0.77      0.04     -0.07     -0.30
+   160         -2.94     -2.07     -1.14     -0.30     -0.28     -0.49
+   192         -3.24     -2.37     -1.42     -0.58     -0.52     -0.70
+   256         -3.59     -2.74     -1.82     -0.99     -1.01     -1.16
+
+   spiral inner diameter, um (rows M1 width in um, columns C1 + C2 in fF)
+   w\c            160       223       300       380       460       540
+   64         failed    failed    219.99    205.54*   193.00    181.84
+   96         failed    221.12    206.78    194.07    182.83    172.76
+   128        219.66    207.75    195.34    183.84    173.70    164.56
+   160        206.63    196.35    185.03    174.66    165.45    157.10
+   192        195.28    185.98    175.76    166.35    157.94    150.28
+   256        175.79    168.18    159.73    151.85    144.75    138.21
+
+   w64_c160 failed: f0 reaches 2755.19 MHz with d = 222.00 um at the end of the drawable spiral, 7.71 % from the target
+   w64_c223 failed: f0 reaches 2653.78 MHz with d = 222.00 um at the end of the drawable spiral, 3.74 % from the target
+   w96_c160 failed: f0 reaches 2641.65 MHz with d = 222.00 um at the end of the drawable spiral, 3.27 % from the target
+   chosen point: w64_c380 (marked *), margin 0.31 dB, by the greatest margin to the gain margin row (3.00 dB at ss_hot less 0.71 dB) and the leeson row (-95.00 dBc/Hz less 1.95 dB), whichever is smaller, among the points with a current of at most 400 uA
+
+The chosen point is the design in layout/osc2g4.sizes: M1 of 64 um in 8 fingers, C1
+of 12.55 um and C2 of 9.67 um square, and the spiral at d = 205.54 um. Against the
+design before the sweep, the extracted netlist's gain margin at ss_hot falls from
+3.68 to 3.34 dB and its Leeson estimate at tt improves from -95.78 to -97.91 dBc/Hz,
+and at ff_hot from -93.73 to -95.92 dBc/Hz, so the leeson row now holds at every
+corner (see Benches at the seven corners).
+
+The run of these 36 points took 291 s on two cores, as ``taskset -c 0,1 make sweep``
+with ERRVO_JOBS=2 while other runs used the machine's other six cores. Each point
+takes two to four opened runs for its spiral, one at ss_hot, a ``.noise`` run at f0, a
+closed-loop transient with its low-frequency ``.noise``, a bias point and the
+resonator deck.
+
+Planted faults
+--------------
 
 The quarter_width fault
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/faults/quarter_width.patch cuts M1 to a quarter of its width. On the extracted
-netlist of the patched copy (``make build`` and the benches outside signoff, a one-off
-run at tt, ss_hot, ss_cold and ff_hot), gm_min_db at ss_hot falls from 3.68 to
-2.78 dB, under the 3 dB row. With a quarter of Cgd the frequencies rise, and
-cover_margin_mhz falls from 23.7 to -79.3 MHz at tt and from 24.7 to -18.9 MHz at
-ss_hot. signoff
-cannot show either catch, because no row gets a value on the extracted netlist while
-pex refuses it, so both [[fault]] entries stand in signoff/pending.
+tests/faults/quarter_width.patch cuts M1 to a quarter of its width, 16 um. On the
+extracted netlist of the patched copy (``make build`` and the benches outside signoff,
+a one-off run at tt, ss_hot, ss_cold and ff_hot), gm_min_db at ss_hot falls from 3.34
+to 0.87 dB, under the 3 dB row, and the swing there from 224.4 to 143.6 mV. With a
+quarter of Cgd the frequencies rise, and cover_margin_mhz falls from 29.9 to
+-56.9 MHz at ff_hot. At tt it keeps 22.9 MHz, since the narrower M1 of the sweep has
+less Cgd to lose. signoff cannot show either catch, because no row gets a value on the
+extracted netlist while pex refuses it, so both [[fault]] entries stand in
+signoff/pending.
 
 The half_spiral_q fault
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -737,8 +936,8 @@ series inductor so that the inductance across both ends stays within 1 %.
 tests/fault.test holds the patched copy's Q across at -20, 27 and 85 C within 5 % of
 half the model's, and its inductance within 1 %. On the extracted netlist of the
 patched copy (a one-off run of the openloop bench at tt and ss_hot), no code has a
-carrier. gm_min_db falls from 4.78 to -3.70 dB at tt and from 3.68 to -7.61 dB at
-ss_hot, and leeson_max_dbc reads 0 dBc/Hz, against -95.78 and -95.82 dBc/Hz without
+carrier. gm_min_db falls from 4.93 to -5.39 dB at tt and from 3.34 to -9.74 dB at
+ss_hot, and leeson_max_dbc reads 0 dBc/Hz, against -97.91 and -97.11 dBc/Hz without
 the fault. signoff cannot show either catch while pex gives no row a value, so both
 [[fault]] entries, for the leeson and the gain margin rows, stand in signoff/pending.
 

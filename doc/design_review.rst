@@ -34,8 +34,8 @@ First round
        which finding R2.1 retired. The common-source stage now floats the spiral
        between drain and gate, so the two swing in antiphase (Pierce circuit).
      - ``make handcheck`` at tt, code 3, vtune 0.6 V: the loop opened at M1's gate
-       crosses zero phase, falling, at 2543.3 MHz with 4.93 dB of gain, and the closed
-       loop settles at 317 mV at out and 234 mV at outb, at 2551.7 MHz.
+       crosses zero phase, falling, at 2558.0 MHz with 5.38 dB of gain, and the closed
+       loop settles at 328 mV at out and 248 mV at outb, at 2566.3 MHz.
    * - 2
      - A loop break at M1's gate removes its DC bias.
      - With the gate on the port, leakage set it to 0.417 to 0.432 V instead of 0.486 V,
@@ -47,7 +47,7 @@ First round
      - tests/openloop.test: openloop-5.1 and 5.1.1, the open-loop supply current at
        the bias point equals the closed loop's within 1 % on the schematic and the
        extracted netlist, and openloop-5.1.2, the deck without its choke fails that
-       test. ``make handcheck`` prints 329.5 uA for both at tt, code 3, vtune 0.6 V.
+       test. ``make handcheck`` prints 328.9 uA for both at tt, code 3, vtune 0.6 V.
    * - 3
      - The break net has no name in the project's extracted netlist.
      - KLayout's extractor names an unlabelled net by number, so the bench cannot find
@@ -73,9 +73,9 @@ First round
      - The first cut's tail is retired. MP, a current source from vdd, feeds M1's
        drain, and M1's gate draws no current, so M1's average current is MP's.
      - The tune bench's idd_max_ua at all seven corners on the extracted netlist
-       (``make extracted``): 283.7 uA (ss_cold) to 395.6 uA (ff_hot), against 400 uA.
-       The kick deck of ``make handcheck`` reads 331.5 uA in oscillation against
-       329.5 uA at DC.
+       (``make extracted``): 283.0 uA (ss_cold) to 395.2 uA (ff_hot), against 400 uA.
+       The kick deck of ``make handcheck`` reads 330.8 uA in oscillation against
+       328.9 uA at DC.
    * - 5
      - The gain budget at 300 uA does not reach 3 dB.
      - A Colpitts at 300 uA with 6 nH at Q 10 gave 0 to 1.1 dB.
@@ -83,8 +83,9 @@ First round
      - Budget gm Rp of at least 7 at ss_hot, never raise the spiral's Q. The
        common-source stage's gain is x n (1 - n), linear in gm (finding R2.1).
      - The openloop bench's gm_min_db on the extracted netlist (``make extracted``):
-       3.68 dB at ss_hot to 5.71 dB at ff_cold, against 3 dB. ``make handcheck`` at tt:
-       gm Rp is 11.6. The nine-step sweep is not built yet.
+       3.34 dB at ss_hot to 6.42 dB at ff_cold, against 3 dB. ``make handcheck`` at tt:
+       gm Rp is 9.6. ``make sweep`` prints the nine steps' gain margin beside the
+       bench's at every point of its grid.
    * - 6
      - The Leeson inputs follow the port reference impedance.
      - The stage's F moved from 12.4 to 0.07 dB between a 10 Ohm and a 10 kOhm source.
@@ -170,11 +171,11 @@ S2 has not been run, because the startup bench is not built yet.
    * - S1
      - The varactor's gate has no DC path, so vtune does not set its bias.
      - ``make review``, tt, code 3, on the common-source stage: with both gates held at
-       vtune as leakage would hold them, the frequency is 2569.5 MHz at both tune ends.
+       vtune as leakage would hold them, the frequency is 2585.5 MHz at both tune ends.
      - high
      - RVD and RVG, 100 squares of rppd each, hold the gates at vdd in the schematic
        and the layout.
-     - ``make review``: as drawn the same runs give 2489.7 and 2567.6 MHz. The tune
+     - ``make review``: as drawn the same runs give 2503.8 and 2582.6 MHz. The tune
        bench's coverage row fails if a code stops tuning.
    * - S2
      - A supply step rings the tank above 90 % of its amplitude, so a slow start can
@@ -191,7 +192,7 @@ S2 has not been run, because the startup bench is not built yet.
        too high a Q.
      - ``make review``, ss_hot, code 7, vtune 0, on the common-source stage: with the
        metal's temperature coefficients removed from a copy of the model, the open loop
-       gives 4.06 dB, where the model gives 3.58 dB.
+       gives 3.99 dB, where the model gives 3.39 dB.
      - high
      - The metal resistance and its skin depth follow the circuit temperature (tc1 and
        tc2 on the model's resistors and inductors).
@@ -222,7 +223,7 @@ Found while sizing the first cut
        counted (the spiral deck of ``make handcheck``).
      - medium
      - The first cut used 6 turns, w = 8 um, d = 143.5 um, for 10.1 nH. The
-       common-source stage uses 6 turns, w = 8 um, d = 210 um, for 15.4 nH.
+       common-source stage uses 6 turns, w = 8 um, d = 205.54 um, for 15.0 nH.
      - tests/spiral.test: L within 1 % of a hand calculation of the formula, and within
        10 % of the current-sheet expression.
    * - R2
@@ -235,6 +236,34 @@ Found while sizing the first cut
        common-source stage reads x n (1 - n) (finding R2.1).
      - The first cut's openloop bench on its extracted netlist (``make extracted`` at
        commit dbb2dbe): -0.26 dB at ss_hot to 1.07 dB at ff_cold, against 3 dB.
+
+Found while sweeping
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3
+     - One loss from the sweep's gain margin at tt to the row's worst case does not
+       hold for every width and capacitance.
+     - The design before the sweep lost 1.25 dB from its reading at tt, code 3, vtune
+       0.6 V on the schematic to gm_min_db at ss_hot on the extracted netlist. Taking
+       that loss, a sweep with the rule of least Leeson estimate chose M1 of 64 um with
+       C1 + C2 of 540 fF, whose extracted netlist read 2.70 dB at ss_hot (a one-off run
+       of the benches at seven corners on a copy of the tree).
+     - high
+     - The sweep also reads each point opened at ss_hot, and the chooser takes the
+       greatest margin to the gain margin and leeson rows after the largest losses
+       that six sizings showed on their extracted netlists.
+     - tests/sweep.test, sweep-4.1 to 4.8: the margin and the chooser against hand
+       values. The design notes, The sweep, give the six sizings' losses.
 
 Round 2: the common-source stage
 --------------------------------
@@ -261,7 +290,7 @@ as that document reports them, and are not repeated in this repository. The colu
      - high
      - Common-source M1 with the spiral floating between drain and gate, the loop
        opened at the gate, where G = x n (1 - n).
-     - ``make extracted``: gm_min_db of 3.68 dB (ss_hot) to 5.71 dB (ff_cold) on the
+     - ``make extracted``: gm_min_db of 3.34 dB (ss_hot) to 6.42 dB (ff_cold) on the
        extracted netlist. tests/handcheck.test, handcheck-1.1: the hand model of
        x n (1 - n) with the Cgd term within 1.5 dB of the bench's G at tt.
        tests/openloop.test, openloop-4.3: an ideal Pierce reads x n (1 - n) within
@@ -272,15 +301,15 @@ as that document reports them, and are not repeated in this repository. The colu
        and n moved from 0.53 to 0.41 over the codes.
      - high
      - Bank units and the varactor across the spiral, between out and outb.
-     - ``make extracted``: cover_margin_mhz of 23.2 MHz (tt_hot) to 30.9 MHz (ff_cold).
+     - ``make extracted``: cover_margin_mhz of 23.4 MHz (tt_hot) to 31.6 MHz (ff_cold).
        ``make review``: the tuning curves of codes 0, 3 and 7 at tt.
    * - R2.3
      - The Pierce at n = 1/2 misses the swing row at ss_hot.
      - n near 1/2 and about 280 uA at ss_hot gave 85 to 166 mV at the drain.
      - high
-     - n of 0.55 from the tap capacitors, a 17 nH spiral with 2.15 kOhm across at
+     - n of 0.55 from the tap capacitors, a 16.5 nH spiral with 2.11 kOhm across at
        85 C, and 290 uA at ss_hot under the 400 uA ceiling of ff_hot.
-     - ``make extracted``: swing_min_mv of 232.7 mV (ss_hot) to 328.2 mV (ff_cold).
+     - ``make extracted``: swing_min_mv of 224.4 mV (ss_hot) to 345.5 mV (ff_cold).
        tests/handcheck.test, handcheck-2.1: I1 Rp n^2 within 1.5 dB of the closed
        loop's swing at tt.
    * - R2.4
@@ -319,14 +348,14 @@ as that document reports them, and are not repeated in this repository. The colu
      - The gates couple through the cap_cmim blocks CVD and CVG and sit at vdd through
        RVD and RVG.
      - ``make review``: codes 0, 3 and 7 at tt rise monotonically at 0.2 V steps
-       (code 3 from 2489.7 to 2567.6 MHz on the schematic).
+       (code 3 from 2503.8 to 2582.6 MHz on the schematic).
    * - R2.8
      - M1's gate-drain capacitance makes G fall short of x n (1 - n).
      - A model of a 200 um M1 at 0.4 um (Cgd 83 fF) put its cost at about 4.5 dB.
      - medium
      - M1 at the kit's least length, 0.13 um.
-     - ``make handcheck``: the Cgd term is -3.75 dB at tt, code 3, vtune 0.6 V, for
-       53.5 fF. tests/handcheck.test, handcheck-1.1 and 1.2.
+     - ``make handcheck``: the Cgd term is -1.71 dB at tt, code 3, vtune 0.6 V, for
+       27.5 fF. tests/handcheck.test, handcheck-1.1 and 1.2.
    * - R2.9
      - The crossing count rejects every wide sweep of the Pierce.
      - Every wide sweep had a rising crossing at 4 to 7 GHz at -46 to -66 dB.

@@ -462,7 +462,7 @@ proc spiral::faulty_model {name edit} {
 # the chosen spiral of doc/design_notes.rst
 test spiral-sizes-1 {the size file gives the chosen spiral} -body {
     spiral::current_geometry
-} -result {w 8 s 2.1 d 210 n 6}
+} -result {w 8 s 2.1 d 205.54 n 6}
 
 test spiral-sizes-2 {a size file without spiral_turns fails} -body {
     spiral::geometry [dict create spiral_w 6 spiral_s 2.1 spiral_d 150]

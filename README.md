@@ -6,10 +6,10 @@ schematics and KLayout Python layouts of the project, the simulator is ngspice, 
 sign-off is the machine's `signoff` command.
 
 This release holds osc2g4 as a common-source stage, with its schematic, layout,
-extracted netlist, tune and openloop benches and its tests. On the extracted netlist it
-meets the current, coverage, gain margin and swing rows at all seven corners, by the
-benches that `make extracted` runs, and the leeson row at five of them. signoff/pending
-lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
+extracted netlist, tune and openloop benches, the nine-step sweep that sized it and its
+tests. On the extracted netlist it meets the current, coverage, gain margin, swing and
+leeson rows at all seven corners, by the benches that `make extracted` runs.
+signoff/pending lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
 ## The design
@@ -39,6 +39,7 @@ and their covering runs.
 | KLayout with the kit's SG13_dev PCells | layout |
 | klayout-pex 0.6.12 on Python 3.12 | the project's extracted netlist, 2.5D capacitance engine |
 | tclsh 8.6 with tcllib and tcltest | the tool and its tests |
+| gnuplot | the sweep's plots |
 | signoff | DRC, LVS, extraction and the specification's rows |
 
 ## Set-up
@@ -47,7 +48,7 @@ The machine must have ngspice, xschem, KLayout with the kit's SG13_dev PCells, t
 `signoff` command, the ihp-sg13g2 PDK under PDK_ROOT (by default /opt/pdk) and a
 Python 3.12 for klayout-pex. The Makefile sets PDK=ihp-sg13g2 for every run.
 
-.ci/run installs tcl8.6, tcllib, make and patch from Debian and stops with a message if
+.ci/run installs tcl8.6, tcllib, make, patch and gnuplot-nox from Debian and stops with a message if
 any of the machine's tools is missing. `make build` makes the klayout-pex venv in
 build/venv from PYTHON312 (by default /root/.pyenv/versions/3.12.1/bin/python) and
 installs klayout-pex 0.6.12 into it from PyPI.
@@ -59,14 +60,27 @@ its other checks.
 
 ## Commands
 
-`make` builds every netlist, the layout and the extracted netlist, then runs the tune
-bench on the schematic at the typical corner and prints its figures. Until the sizing
-job exists, this is the main job.
+`make` runs the main job, `errvo size`. It sweeps M1's width and the tap capacitance at
+the typical corner on the schematic and chooses the point with the most margin to the
+specification's gain margin and leeson rows, among those that meet its core current
+row. It writes the chosen sizes to build/size/osc2g4.sizes and a short report with CSV
+and PNG plots to build/report/, and never writes over layout/osc2g4.sizes, which the
+layout and the schematic read.
 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`) and then
 `signoff run signoff/osc2g4.toml`.
 
 The design notes, Timing, give how long each of these takes.
+
+`make sweep` runs the same sweep alone. It prints its tables, rows of M1's width and
+columns of C1 + C2, marks the chosen point, prints the rule that chose it and lists
+every point that did not simulate with its reason. The CSV and the plots go to
+build/sweep/. Both targets aim the schematic's f0 at code 3 and vtune 0.6 V at
+2558 MHz, which puts the extracted netlist near the band's centre (the Makefile says
+why). `tclsh bin/errvo sweep` takes `--widths`, `--capacitances`, `--code`,
+`--vtune`, `--f0` (2441.75 MHz by default) and `--corner` to sweep another grid, and
+ERRVO_JOBS runs that many points side by side. The design notes, The sweep, give the
+figures of each point and how the chooser weighs them.
 
 `make build` writes the netlists to build/netlist/, the layout to build/gds/osc2g4.gds
 and the extracted netlist to build/extract/osc2g4.spice. `make handcheck` runs the hand
