@@ -54,9 +54,10 @@ test sweep-2.1 {the grid keeps the size file's ratio of C1 to C2 and sizes the s
 test sweep-2.2 {a width of no whole number of fingers, an empty axis or a size file without the taps fails} -body {
     set base {m1_w 128 c1_w 9.6 c1_l 9.6 c2_w 7.4 c2_l 7.4}
     list [catch {errvo::sweep::grid $base {100} {223}} message] $message \
+        [catch {errvo::sweep::grid $base {abc} {223}} message] $message \
         [catch {errvo::sweep::grid $base {} {223}} message] $message \
         [catch {errvo::sweep::grid {m1_w 128} {128} {223}} message] $message
-} -result {1 {a width of '100' um is no whole number of 8 um fingers} 1 {the sweep needs at least one width and one capacitance} 1 {the size file has no c1_w}}
+} -result {1 {a width of '100' um is no whole number of 8 um fingers} 1 {a width of 'abc' um is no whole number of 8 um fingers} 1 {the sweep needs at least one width and one capacitance} 1 {the size file has no c1_w}}
 
 # A made-up spiral table whose L rises by 0.05 nH an um from 10 nH at 150 um. After one
 # run at 200 um (12.5 nH) that reads 2500 MHz, L must grow by (2500 / 2441.75)^2 to
@@ -103,12 +104,12 @@ test sweep-4.3 {equal margins go to the lower Leeson estimate in either order} -
     list [chosen $a $b] [chosen $b $a]
 } -result {a a}
 
-# a: 4.005 dB leaves 0.305 dB; b: 4.0 dB leaves 0.300 dB, within 0.01 dB of a's, and has
-# the lower estimate. c: 4.02 dB leaves 0.320 dB, more than 0.01 dB above b's.
+# a: 4.009 dB leaves 0.309 dB; b: 4.0 dB leaves 0.300 dB, within 0.01 dB of a's, and has
+# the lower estimate. c: 4.011 dB leaves 0.311 dB, just over 0.01 dB above b's.
 test sweep-4.3.1 {margins within 0.01 dB count as equal, and one just beyond counts as greater} -body {
-    set a [point a 4.005 330 -97.5]
+    set a [point a 4.009 330 -97.5]
     set b [point b 4.0 330 -98.0]
-    set c [point c 4.02 330 -97.5]
+    set c [point c 4.011 330 -97.5]
     list [chosen $a $b] [chosen $b $a] [chosen $b $c] [chosen $c $b]
 } -result {b b c c}
 
@@ -215,7 +216,7 @@ test sweep-7.2 {a run folder that exists, a code outside 0 to 7 and an unknown o
         [errvo sweep --code 9 --dir [file join $scratch code]] [lindex [errvo sweep --width 64] 0]
 } -result {1 1 {1 {errvo: --code takes a bank code from 0 to 7, not '9'}} 1}
 
-# The whole sweep on two points of the design's width: the design's own capacitance,
+# The whole sweep on two points of the width of the design before the sweep: 223 fF,
 # which cannot reach 2441.75 MHz on the schematic within the drawable spiral, and 380 fF.
 set run [file join $scratch run]
 test sweep-8.1 {a point that cannot land is listed with its reason, and the other is chosen and drawn} -constraints {ngspice schematic} -body {
@@ -226,16 +227,25 @@ test sweep-8.1 {a point that cannot land is listed with its reason, and the othe
         [lmap png {gm_db ql leeson_dbc} {expr {[file size [file join $run $png.png]] > 1000}}]
 } -result {0 1 1 {1 1 1}}
 
-# The second reading: errvo openloop on the netlist of the point's last run.
-test sweep-8.2 {the chosen spiral lands f0 within 0.5 % of 2441.75 MHz in a second run of errvo openloop} -constraints {ngspice schematic} -body {
+# The second reading: errvo openloop, which reads its own decks through errvo::openloop::Run,
+# on the netlist of the point's last run, against the sweep's CSV and the target.
+test sweep-8.2 {a second run of errvo openloop on the chosen netlist reads the sweep's f0 and gain, within 0.5 % of 2441.75 MHz} -constraints {ngspice schematic} -body {
     set netlists [lsort [glob [file join $run w128_c380 try* netlist osc2g4.spice]]]
     lassign [errvo openloop --netlist [lindex $netlists end] --code 3 --vtune 0.6 --dir [file join $scratch second]] status output
     regexp -line {^f0_mhz = (\S+)$} $output -> f0
-    list $status [near $f0 2441.75 [expr {0.005 * 2441.75}]]
-} -result {0 ok}
+    regexp -line {^gm_db = (\S+)$} $output -> gm
+    set in [open [file join $run sweep.csv] r]
+    set rows [split [string trim [read $in]] \n]
+    close $in
+    set header [split [lindex $rows 0] ,]
+    set row [split [lindex $rows [lsearch -glob $rows w128_c380,*]] ,]
+    set swept_f0 [lindex $row [lsearch -exact $header f0_mhz]]
+    set swept_gm [lindex $row [lsearch -exact $header gm_db]]
+    list $status [near $f0 $swept_f0 0.01] [near $gm $swept_gm 0.001] [near $f0 2441.75 [expr {0.005 * 2441.75}]]
+} -result {0 ok ok ok}
 
-# make handcheck's spiral deck reads 17.00 nH across the design's spiral (d 210 um) at
-# 2.44 GHz and 27 C.
+# make handcheck's spiral deck read 17.00 nH across the spiral of the design before the
+# sweep (d 210 um) at 2.44 GHz and 27 C.
 test sweep-8.3 {the sweep's spiral table gives the design's spiral the inductance of the hand check's deck} -constraints {ngspice schematic} -body {
     lassign [errvo::wrdata::load [file join $run spiral spiral.dat]] frequency
     set in [open [file join $run spiral deck.sp] r]
@@ -247,6 +257,25 @@ test sweep-8.3 {the sweep's spiral table gives the design's spiral the inductanc
     set index [lsearch -exact $names l210]
     near [expr {[lindex $columns $index 0] * 1e9}] 17.00 0.09
 } -result ok
+
+# A sweep whose only point does not land, with the simulations left out.
+test sweep-9.1 {a sweep where no point lands writes its table and CSV, draws no plot and chooses nothing} -setup {
+    rename errvo::sweep::run errvo::sweep::run_kept
+    proc errvo::sweep::run {root options} {
+        list [dict create name w64_c160 width 64 capacitance 160 total 160.0 c1 8.0 c2 6.0 state failed \
+            reason "f0 reaches 2755.19 MHz with d = 222.00 um at the end of the drawable spiral"]
+    }
+    file mkdir [file join $scratch none]
+} -body {
+    set limits {spec {{name gain_margin min 3} {name leeson max -95} {name core_current max 400}}}
+    lassign [errvo::sweep::Sweep $root [dict create folder [file join $scratch none] limits $limits] 0] points chosen lines
+    list $chosen [string match {no point qualifies:*} [lindex $lines end]] \
+        [file exists [file join $scratch none table.txt]] [file exists [file join $scratch none sweep.csv]] \
+        [llength [glob -nocomplain -directory [file join $scratch none] *.png]]
+} -cleanup {
+    rename errvo::sweep::run {}
+    rename errvo::sweep::run_kept errvo::sweep::run
+} -result {{} 1 1 1 0}
 
 file delete -force $scratch
 cleanupTests

@@ -128,10 +128,11 @@ proc errvo::sweep::grid {base widths capacitances} {
     set finger [dict get $settings finger]
     set points {}
     foreach width $widths {
-        set fingers [expr {round($width / $finger)}]
-        if {![string is double -strict $width] || $fingers < 1 || abs($fingers * $finger - $width) > 1e-9} {
+        if {![string is double -strict $width]
+                || round($width / $finger) < 1 || abs(round($width / $finger) * $finger - $width) > 1e-9} {
             error "a width of '$width' um is no whole number of $finger um fingers"
         }
+        set fingers [expr {round($width / $finger)}]
         foreach capacitance $capacitances {
             if {![string is double -strict $capacitance] || $capacitance <= 0} {
                 error "a capacitance of '$capacitance' fF is no positive number"
@@ -325,6 +326,16 @@ proc errvo::sweep::Next {table runs target} {
         }
     }
     return [expr {round([Diameter $table $l] * 100) / 100.0}]
+}
+
+# Whether one of the runs, a list of {d f0}, had the inner diameter d.
+proc errvo::sweep::Tried {runs d} {
+    foreach run $runs {
+        if {abs([lindex $run 0] - $d) < 0.005} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # The opened loop of each case at its levels, wide sweep then fine sweep, as
@@ -578,15 +589,15 @@ proc errvo::sweep::run {root options} {
             lappend includes [file join $root $include]
         }
     }
+    set base [sizes $sizes_file]
+    set points [grid $base $widths $capacitances]
+    set levels [errvo::openloop::Levels $code $vtune]
+
     file mkdir $folder
     set header [file join $folder header.spice]
     set out [open $header w]
     puts -nonewline $out [errvo::config::header $corner $includes]
     close $out
-
-    set base [sizes $sizes_file]
-    set points [grid $base $widths $capacitances]
-    set levels [errvo::openloop::Levels $code $vtune]
 
     # the spiral model over its inner diameter, with the base's turns, width and spacing
     set circuit [errvo::bench::circuit $header [Netlist $root $sizes_file [file join $folder base]] [dict get $settings cell]]
@@ -594,7 +605,7 @@ proc errvo::sweep::run {root options} {
     set spiral [Spiral $header [Element $circuit [dict get $settings cell] [dict get $settings devices spiral]] \
         $target [file join $folder spiral]]
     set table [dict get $spiral table]
-    set first [expr {min(max([dict get $base spiral_d], [lindex $table 0 0]), [lindex $table end 0])}]
+    set first [expr {round(min(max([dict get $base spiral_d], [lindex $table 0 0]), [lindex $table end 0]) * 100) / 100.0}]
 
     # search each point's inner diameter, all points side by side
     set state {}
@@ -649,7 +660,7 @@ proc errvo::sweep::run {root options} {
                 continue
             }
             set next [Next $table [dict get $state $name runs] $target]
-            if {$next in [lmap r [dict get $state $name runs] {lindex $r 0}]} {
+            if {[Tried [dict get $state $name runs] $next]} {
                 dict set state $name done [expr {abs($error) <= [dict get $settings accept] ? "ok" : "failed"}]
                 dict set state $name reason [format "f0 reaches %.2f MHz with d = %.2f um at the end of the drawable spiral, %.2f %% from the target" \
                     [expr {$f0 / 1e6}] $d [expr {100 * $error}]]
@@ -758,6 +769,8 @@ proc errvo::sweep::run {root options} {
         }
         if {[dict get $entry done] ne "ok"} {
             set point [dict merge $point [dict create state failed reason [dict get $entry reason]]]
+        } elseif {[dict exists $entry reason]} {
+            dict set point note [dict get $entry reason]
         }
         if {[dict exists $entry runs] && [llength [dict get $entry runs]]} {
             dict set point d [lindex [dict get $entry runs] end 0]
@@ -818,7 +831,7 @@ proc errvo::sweep::Figures {entry tank} {
         dict set figures me_db [dict get $result me_db]
     }
     if {[dict exists $result leeson_message]} {
-        error "the closed loop has [dict get $result leeson_message]"
+        error [dict get $result leeson_message]
     }
     if {[dict get $result leeson_dbc] == 0.0} {
         error [format "no carrier: the gain at the phase zero is %.3f dB" [dict get $result gm_db]]
@@ -957,6 +970,8 @@ proc errvo::sweep::table {points chosen} {
     foreach point $points {
         if {[dict get $point state] ne "ok"} {
             lappend lines "[dict get $point name] failed: [dict get $point reason]"
+        } elseif {[dict exists $point note]} {
+            lappend lines "[dict get $point name] kept: [dict get $point note]"
         }
     }
     return $lines
@@ -972,9 +987,10 @@ proc errvo::sweep::Csv {points file} {
             [dict get $point c1] [dict get $point c2] \
             [expr {[dict exists $point d] ? [dict get $point d] : ""}] [dict get $point state]]
         foreach figure $figures {
-            lappend row [expr {[dict exists $point $figure] ? [format %.4g [dict get $point $figure]] : ""}]
+            lappend row [expr {[dict exists $point $figure] ? [format %.6g [dict get $point $figure]] : ""}]
         }
-        lappend row [expr {[dict exists $point reason] ? "\"[string map {\" '} [dict get $point reason]]\"" : ""}]
+        set reason [expr {[dict exists $point reason] ? [dict get $point reason] : [dict exists $point note] ? [dict get $point note] : ""}]
+        lappend row [expr {$reason ne "" ? "\"[string map {\" '} $reason]\"" : ""}]
         puts $out [join $row ,]
     }
     close $out
@@ -1134,7 +1150,9 @@ proc errvo::sweep::Sweep {root options print} {
     if {$print} {
         puts [join $lines \n]
     }
-    Plots $points $folder
+    if {[llength [lsearch -all -exact [lmap point $points {dict get $point state}] ok]]} {
+        Plots $points $folder
+    }
     return [list $points $chosen $lines]
 }
 
