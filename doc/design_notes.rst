@@ -906,10 +906,10 @@ and at ff_hot from -93.73 to -95.92 dBc/Hz, so the leeson row now holds at every
 corner (see Benches at the seven corners).
 
 The run of these 36 points took 291 s on two cores, as ``taskset -c 0,1 make sweep``
-with ERRVO_JOBS=2 while other runs used the machine's other six cores. Each point
-takes two to four opened runs for its spiral, one at ss_hot, a ``.noise`` run at f0, a
-closed-loop transient with its low-frequency ``.noise``, a bias point and the
-resonator deck.
+with ERRVO_JOBS=2 while other runs used the machine's other six cores, and the same
+sweep took 220 s as ``make size`` in the CI run of Timing. Each point takes two to four
+opened runs for its spiral, one at ss_hot, a ``.noise`` run at f0, a closed-loop
+transient with its low-frequency ``.noise``, a bias point and the resonator deck.
 
 Planted faults
 --------------
@@ -956,23 +956,24 @@ first cut's figures stay in the history of this file.
 Timing
 ------
 
-One whole CI run was timed on a fresh clone of commit 2f939c3, so that ``make build``
+One whole CI run was timed on a fresh clone of commit 7a5570e, so that ``make build``
 made the venv and every netlist, layout and extraction anew, with a copy of the lock
 beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and
 ERRVO_JOBS=2, after every other process of the machine had been moved to its other six
 cores. .ci/run prints the time of each of its steps, and tcltest and signoff print
-their own parts. The whole run took 1157 s.
+their own parts. The whole run took 1567 s.
 
 ================================================  =========
 step                                              wall time
 ================================================  =========
-apt-get update and install                        4 s
+apt-get update and install                        3 s
 make build, with the venv's install               64 s
-klayout-pex inside it                             23 s
-tclsh tests/all.tcl (335 tests)                   325 s
-signoff run (pex 8 s, spec 8 s, drc 16 s,         52 s
-lvs 15 s, faults 35 s)
-make extracted: tune and openloop at 7 corners    712 s
+klayout-pex inside it                             22 s
+tclsh tests/all.tcl (372 tests)                   420 s
+signoff run (pex 9 s, spec 9 s, drc 19 s,         51 s
+lvs 15 s, faults 31 s)
+make size: the sweep of 36 points                 220 s
+make extracted: tune and openloop at 7 corners    809 s
 ================================================  =========
 
 signoff runs no bench now, because its pex refuses the extracted netlist. The tests
