@@ -216,6 +216,29 @@ test sweep-7.2 {a run folder that exists, a code outside 0 to 7 and an unknown o
         [errvo sweep --code 9 --dir [file join $scratch code]] [lindex [errvo sweep --width 64] 0]
 } -result {1 1 {1 {errvo: --code takes a bank code from 0 to 7, not '9'}} 1}
 
+# A project root of its own with the limits file and the size file, for errvo size's guards.
+proc project {name} {
+    set top [file join $::scratch $name]
+    file mkdir [file join $top signoff] [file join $top layout]
+    file copy [file join $::root signoff osc2g4.limits.toml] [file join $top signoff]
+    file copy [file join $::root layout osc2g4.sizes] [file join $top layout]
+    return $top
+}
+
+test sweep-7.3 {errvo size refuses a size file setting that is its own output, and an output that exists} -setup {
+    set kept $errvo::sweep::settings
+} -body {
+    set top [project guard]
+    dict set errvo::sweep::settings sizes build/size/osc2g4.sizes
+    set first [list [catch {errvo::sweep::size $top [list --dir [file join $top run1]]} message] $message]
+    set errvo::sweep::settings $kept
+    file mkdir [file join $top build size]
+    close [open [file join $top build size osc2g4.sizes] w]
+    list {*}$first [catch {errvo::sweep::size $top [list --dir [file join $top run2]]} message] [string match {*osc2g4.sizes exists already} $message]
+} -cleanup {
+    set errvo::sweep::settings $kept
+} -result {1 {errvo size never writes over the committed size file} 1 1}
+
 # The whole sweep on two points of the width of the design before the sweep: 223 fF,
 # which cannot reach 2441.75 MHz on the schematic within the drawable spiral, and 380 fF.
 set run [file join $scratch run]
