@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide errvo::ngspice 0.1
 
 namespace eval errvo::ngspice {
-    namespace export prepare simulate errors
+    namespace export prepare simulate failures errors
 
     variable kit ihp-sg13g2
 
@@ -89,6 +89,25 @@ proc errvo::ngspice::simulate {folders {jobs 1}} {
         error [join $failures \n]
     }
     return $folders
+}
+
+# Run the folders as simulate does, and give a dict of each folder whose run failed and
+# why, so that one failed run leaves the others standing.
+proc errvo::ngspice::failures {folders {jobs 1}} {
+    set failures {}
+    if {![llength $folders] || ![catch {simulate $folders $jobs}]} {
+        return $failures
+    }
+    foreach folder $folders {
+        set found [errors $folder]
+        if {[llength $found]} {
+            dict set failures $folder "ngspice failed in $folder: [join $found {; }]"
+        }
+    }
+    if {![dict size $failures]} {
+        error "the runs failed, though no run folder shows why"
+    }
+    return $failures
 }
 
 proc errvo::ngspice::Start {folder} {

@@ -689,24 +689,39 @@ proc errvo::openloop::report {results} {
 # Run the wide sweep of each case, then the fine sweep of each that oscillates, and
 # give a dict of results by case name. Cases are a dict of name and levels.
 proc errvo::openloop::Run {folder circuit testbench cases jobs title} {
+    set runs {}
+    dict for {name levels} $cases {
+        dict set runs $name [dict create circuit $circuit levels $levels prefix [file join $folder $name] title "$title, $name"]
+    }
+    return [Runs $runs $testbench $jobs]
+}
+
+# The wide and fine sweeps of runs, a dict of name and a dict of circuit, levels,
+# prefix (the run folders are prefix_wide and prefix_fine) and title, so that runs
+# on several circuits go side by side. Where tolerant is set, a run whose ngspice
+# fails gets state failed and the reason in message, and the others stand.
+proc errvo::openloop::Runs {runs testbench jobs {tolerant 0}} {
     variable settings
-    set opened [Break $circuit]
     set z0 [dict get $settings z0]
     set sweep [list [dict get $settings start] [dict get $settings stop] [dict get $settings points]]
     set folders {}
-    dict for {name levels} $cases {
-        set run [file join $folder ${name}_wide]
-        errvo::ngspice::prepare $run [deck $circuit $testbench $opened $levels $sweep $z0 "$title, $name, wide sweep"]
-        lappend folders $run
+    dict for {name run} $runs {
+        dict with run {}
+        errvo::ngspice::prepare ${prefix}_wide [deck $circuit $testbench [Break $circuit] $levels $sweep $z0 "$title, wide sweep"]
+        lappend folders ${prefix}_wide
     }
-    errvo::ngspice::simulate $folders $jobs
+    set failures [Simulate $folders $jobs $tolerant]
 
     set results {}
     set folders {}
-    dict for {name levels} $cases {
-        set run [file join $folder ${name}_wide]
-        set wide [errvo::sparam::load [file join $run sp.dat] [dict get $settings points]]
-        dict set results $name [dict create wide $wide current [current $run]]
+    dict for {name run} $runs {
+        dict with run {}
+        if {[dict exists $failures ${prefix}_wide]} {
+            dict set results $name [dict create state failed message [dict get $failures ${prefix}_wide]]
+            continue
+        }
+        set wide [errvo::sparam::load [file join ${prefix}_wide sp.dat] [dict get $settings points]]
+        dict set results $name [dict create wide $wide current [current ${prefix}_wide]]
         if {[catch {locate $wide} found options]} {
             if {[lindex [dict get $options -errorcode] 0] ne "ERRVO"} {
                 return -options $options $found
@@ -717,23 +732,36 @@ proc errvo::openloop::Run {folder circuit testbench cases jobs title} {
         dict set results $name oscillation $found
         set f0 [dict get $found frequency]
         set span [dict get $settings span]
-        set run [file join $folder ${name}_fine]
-        errvo::ngspice::prepare $run [deck $circuit $testbench $opened $levels \
-            [list [expr {$f0 * (1 - $span)}] [expr {$f0 * (1 + $span)}] [dict get $settings fine]] $z0 "$title, $name, fine sweep"]
-        lappend folders $run
+        errvo::ngspice::prepare ${prefix}_fine [deck $circuit $testbench [Break $circuit] $levels \
+            [list [expr {$f0 * (1 - $span)}] [expr {$f0 * (1 + $span)}] [dict get $settings fine]] $z0 "$title, fine sweep"]
+        lappend folders ${prefix}_fine
     }
-    errvo::ngspice::simulate $folders $jobs
+    set failures [Simulate $folders $jobs $tolerant]
 
     dict for {name result} $results {
         if {[dict exists $result state]} {
             continue
         }
-        set run [file join $folder ${name}_fine]
-        set fine [errvo::sparam::load [file join $run sp.dat] [dict get $settings fine]]
+        set prefix [dict get $runs $name prefix]
+        if {[dict exists $failures ${prefix}_fine]} {
+            dict set results $name [dict create state failed message [dict get $failures ${prefix}_fine]]
+            continue
+        }
+        set fine [errvo::sparam::load [file join ${prefix}_fine sp.dat] [dict get $settings fine]]
         set figures [measure [dict get $result oscillation] [dict get $result wide] $fine $z0]
         dict set results $name [dict merge $result $figures [dict create state ok]]
     }
     return $results
+}
+
+# Simulate the folders. Where tolerant is set, give the failed folders and their
+# reasons, otherwise fail on the first.
+proc errvo::openloop::Simulate {folders jobs tolerant} {
+    if {$tolerant} {
+        return [errvo::ngspice::failures $folders $jobs]
+    }
+    errvo::ngspice::simulate $folders $jobs
+    return {}
 }
 
 proc errvo::openloop::Testbench {root circuit} {
@@ -779,8 +807,9 @@ proc errvo::openloop::main {root arguments} {
     set runs {}
     for {set code 0} {$code < 8} {incr code} {
         foreach end {0 1} {
-            dict set cases c${code}_v$end [Levels $code [expr {$end ? "{vdd}" : 0}]]
-            dict set runs c${code}_v$end [list $code [expr {$end ? "{vdd}" : 0}]]
+            set level [expr {$end ? "{vdd}" : 0}]
+            dict set cases c${code}_v$end [Levels $code $level]
+            dict set runs c${code}_v$end [list $code $level]
         }
     }
     set title "open loop of osc2g4"

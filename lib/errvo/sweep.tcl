@@ -5,7 +5,6 @@ package require errvo::netlist
 package require errvo::ngspice
 package require errvo::ninestep
 package require errvo::openloop
-package require errvo::sparam
 package require errvo::tune
 package require errvo::wrdata
 package provide errvo::sweep 0.1
@@ -212,7 +211,7 @@ proc errvo::sweep::Spiral {header spiral frequency folder} {
         error "the sweep reads the least inner diameter of spirals of three turns or more, not of '$turns'"
     }
     set lines [list "* spiral model over its inner diameter at $frequency Hz"]
-    foreach card [errvo::netlist::cards [Read $header]] {
+    foreach card [errvo::netlist::load $header] {
         lappend lines [lindex $card 1]
     }
     dict with settings diameters {}
@@ -253,13 +252,6 @@ proc errvo::sweep::Spiral {header spiral frequency folder} {
             $start $stop $least [dict get $settings outer]]
     }
     return [dict create table $table least $least excess $excess]
-}
-
-proc errvo::sweep::Read {file} {
-    set in [open $file r]
-    set text [read $in]
-    close $in
-    return $text
 }
 
 # A length in metres as SPICE writes it (8u, 8e-6), in um.
@@ -338,66 +330,17 @@ proc errvo::sweep::Tried {runs d} {
     return 0
 }
 
-# The opened loop of each case at its levels, wide sweep then fine sweep, as
-# errvo::openloop::Run reads one circuit's, but with a circuit and folder a case so
-# that the points run side by side. Cases is a dict of name and {circuit folder}. A
-# case whose runs fail gets state failed and the reason in message.
+# The opened loop of each case at its levels, cases a dict of name and {circuit
+# folder}, with the runs of each in its folder. A case whose runs fail gets state
+# failed and the reason in message.
 proc errvo::sweep::Open {cases testbench levels jobs} {
-    set settings $errvo::openloop::settings
-    set z0 [dict get $settings z0]
-    set sweep [list [dict get $settings start] [dict get $settings stop] [dict get $settings points]]
-    set folders {}
+    set runs {}
     dict for {name case} $cases {
         lassign $case circuit folder
-        set opened [errvo::openloop::Break $circuit]
-        errvo::ngspice::prepare [file join $folder wide] [errvo::openloop::deck $circuit $testbench $opened $levels \
-            $sweep $z0 "sweep point $name, wide sweep"]
-        lappend folders [file join $folder wide]
+        dict set runs $name [dict create circuit $circuit levels $levels prefix [file join $folder open] \
+            title "sweep point $name"]
     }
-    set failures [Simulate $folders $jobs]
-
-    set results {}
-    set folders {}
-    dict for {name case} $cases {
-        lassign $case circuit folder
-        if {[dict exists $failures $folder]} {
-            dict set results $name [dict create state failed message [dict get $failures $folder]]
-            continue
-        }
-        set wide [errvo::sparam::load [file join $folder wide sp.dat] [dict get $settings points]]
-        set result [dict create current [errvo::openloop::current [file join $folder wide]]]
-        if {[catch {errvo::openloop::locate $wide} found options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "ERRVO"} {
-                return -options $options $found
-            }
-            dict set results $name [dict merge $result [errvo::openloop::Stopped $wide $found]]
-            continue
-        }
-        set f0 [dict get $found frequency]
-        set span [dict get $settings span]
-        set opened [errvo::openloop::Break $circuit]
-        errvo::ngspice::prepare [file join $folder fine] [errvo::openloop::deck $circuit $testbench $opened $levels \
-            [list [expr {$f0 * (1 - $span)}] [expr {$f0 * (1 + $span)}] [dict get $settings fine]] $z0 \
-            "sweep point $name, fine sweep"]
-        lappend folders [file join $folder fine]
-        dict set results $name [dict merge $result [dict create oscillation $found wide $wide]]
-    }
-    set failures [Simulate $folders $jobs]
-
-    dict for {name result} $results {
-        if {[dict exists $result state]} {
-            continue
-        }
-        set folder [lindex [dict get $cases $name] 1]
-        if {[dict exists $failures $folder]} {
-            dict set results $name [dict create state failed message [dict get $failures $folder]]
-            continue
-        }
-        set fine [errvo::sparam::load [file join $folder fine sp.dat] [dict get $settings fine]]
-        set figures [errvo::openloop::measure [dict get $result oscillation] [dict get $result wide] $fine $z0]
-        dict set results $name [dict merge [dict remove $result wide oscillation] $figures [dict create state ok]]
-    }
-    return $results
+    return [errvo::openloop::Runs $runs $testbench $jobs 1]
 }
 
 # The cards of the cell without the named instances.
@@ -787,20 +730,8 @@ proc errvo::sweep::run {root options} {
 # that failed) and the reason, so that one point's failure leaves the others standing.
 proc errvo::sweep::Simulate {folders jobs} {
     set failures {}
-    if {![llength $folders]} {
-        return $failures
-    }
-    if {![catch {errvo::ngspice::simulate $folders $jobs}]} {
-        return $failures
-    }
-    foreach folder $folders {
-        set found [errvo::ngspice::errors $folder]
-        if {[llength $found]} {
-            dict set failures [file dirname $folder] "ngspice failed in $folder: [join $found {; }]"
-        }
-    }
-    if {![dict size $failures]} {
-        error "the sweep's runs failed, though no run folder shows why"
+    dict for {folder reason} [errvo::ngspice::failures $folders $jobs] {
+        dict set failures [file dirname $folder] $reason
     }
     return $failures
 }
