@@ -13,7 +13,7 @@ KPEX_VERSION = 0.6.12
 VENV = build/venv
 KPEX = $(VENV)/kpex-$(KPEX_VERSION)
 
-.PHONY: all size sweep build test tune extracted handcheck review clean
+.PHONY: all size sweep build test tune extracted crossings handcheck review clean
 
 # the main job: the sweep at tt on the schematic, the chosen sizes and a short report
 all: size
@@ -48,11 +48,23 @@ extracted: build
 	rm -rf build/extracted
 	mkdir -p build/extracted
 	for corner in $(CORNERS); do \
-	  for bench in tune openloop; do \
+	  for bench in tune openloop startup; do \
 	    tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
 	      > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
-	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc) ' build/extracted/$$bench.$$corner.txt) ; \
+	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc|t90_max_us) ' build/extracted/$$bench.$$corner.txt) ; \
 	  done ; \
+	done
+
+# the tune bench on the extracted netlist at the corners that cross the specification's
+# pairing of transistors and passives, run once outside CI
+CROSSINGS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/crossings.toml)
+crossings: build
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  tclsh bin/errvo bench tune --corner $$corner --corners signoff/crossings.toml --netlist $(EXTRACTED) --dir build/crossings/tune/$$corner \
+	    > build/crossings/tune.$$corner.txt 2> build/crossings/tune.$$corner.err || { cat build/crossings/tune.$$corner.err >&2; exit 1; } ; \
+	  echo "$$corner tune:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua) ' build/crossings/tune.$$corner.txt) ; \
 	done
 
 # xschem needs a .xschem folder in HOME, even in batch runs
@@ -68,9 +80,14 @@ build/netlist/tb_osc2g4.spice: xschem/tb_osc2g4.sch xschem/osc2g4.sym xschem/osc
 	@grep -q '^x1 ' $@
 	@if grep -nE '=\?|tcleval' $@; then echo "$@: a size did not resolve" >&2; rm -f $@; exit 1; fi
 
+# The kit's PCell library writes preprocessed modules into the temporary folder under
+# fixed names, so builds of two copies of the tree at once (signoff's faults) clobber
+# each other's files. Each tree's builds get a temporary folder of their own.
+TMP = $(CURDIR)/build/tmp
+
 $(GDS): layout/osc2g4.py $(filter-out layout/extract.py,$(wildcard layout/*.py)) $(SIZES)
-	@mkdir -p $(dir $@)
-	klayout -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/osc2g4.py
+	@mkdir -p $(dir $@) $(TMP)
+	TMPDIR=$(TMP) klayout -zz -rd sizes=$(SIZES) -rd out=$@ -r layout/osc2g4.py
 
 # klayout-pex needs Python 3.12, so it gets a venv of its own
 $(KPEX):
@@ -81,7 +98,8 @@ $(KPEX):
 	touch $@
 
 $(EXTRACTED): $(GDS) build/netlist/osc2g4.spice layout/extract.py $(KPEX)
-	$(VENV)/bin/python layout/extract.py run --gds $(GDS) --cell osc2g4 --schematic build/netlist/osc2g4.spice \
+	@mkdir -p $(TMP)
+	TMPDIR=$(TMP) $(VENV)/bin/python layout/extract.py run --gds $(GDS) --cell osc2g4 --schematic build/netlist/osc2g4.spice \
 	    --work build/extract/run --out $@
 
 # hand check of the loop at tt, code 3, vtune 0.6 V: the open loop broken at M1's gate, a kick,

@@ -428,6 +428,81 @@ above the 3.8 to 4.1 of the design before the sweep, whose taps were smaller and
 M1 was twice as wide. K stays
 below 1 at the reference impedance, and no row reads it.
 
+Start-up
+--------
+
+The startup bench steps vdd from 0 to 1.2 V in 10 ps, with ikick at 0 and the tune
+bench's testbench otherwise unchanged. Its operating point at time 0 has vdd at 0, so
+the bias and the reference start from zero. The bank code and vtune stand at their
+levels from time 0. The bench first reads the open-loop gain margin of every code and
+tune end as the openloop bench does (32 .sp runs) and takes the two codes of least
+margin, each at its tune end of less margin. For each it runs the tune bench's kicked
+transient for the settled amplitude and frequency, and a start-up transient of 3 us in
+steps of at most 10 ps, 300,023 steps in all.
+
+The envelope is half the difference of the greatest and least sample over windows of
+1.5 periods of the settled carrier, one window every half period. t90 is the time after
+which the envelope stays at or above 90 % of the tune run's settled amplitude,
+interpolated between the last window below that level and the next. A ring that the
+supply step starts and that dies away therefore does not count. A run whose last
+window lies below the level prints 3 us as a lower bound, so the row fails by a figure,
+and a run whose tune run does not oscillate has no settled amplitude and prints the
+same bound.
+
+The start waits for the reference. At the step CB holds pbias near vdd, so MP carries
+almost no current. pbias then falls through RR towards its settled 0.60 V, and the
+loop starts as it nears it. In a run at tt on the schematic (code 7, vtune 0) the
+supply step rings the tank to 86 mV, under 90 % of the 312 mV at which the tune bench
+settles, and the ring dies within 10 ns. The envelope then stays at about 1 mV or less
+until 130 ns, and t90 is 158 ns.
+
+The figures below come from the startup bench on the extracted netlist at each corner,
+run outside signoff as ``make extracted`` runs it, in one-off runs of this change.
+t90_max_us is the greater of each row's two t90, from 0.118 us at ff_cold to 0.222 us
+at ss_hot, so every corner meets the startup row by more than a factor of nine.
+
+=========  =========  ==========  =========  ==========  ===========
+corner     run        t90, us     run        t90, us     gm of the
+                                                         first run
+=========  =========  ==========  =========  ==========  ===========
+tt         c7_v0      0.1626      c6_v0      0.1629      4.93 dB
+tt_cold    c6_v0      0.1548      c7_v0      0.1550      5.81 dB
+tt_hot     c7_v0      0.1750      c6_v0      0.1729      3.81 dB
+ss_cold    c7_v0      0.1990      c6_v0      0.1995      5.52 dB
+ss_hot     c7_v0      0.2217      c6_v0      0.2188      3.34 dB
+ff_cold    c6_v0      0.1176      c7_v0      0.1176      6.42 dB
+ff_hot     c7_v0      0.1292      c6_v0      0.1295      4.54 dB
+=========  =========  ==========  =========  ==========  ===========
+
+The bench runs each code at one tune end only. A first version of the bench ran both
+tune ends, at tt and ss_hot on the extracted netlist, and in each of the four pairs the
+end of greater margin, vtune 1.2 V, reached 90 % sooner, by 0.6 to 8.7 ns. A second 300k-step run a
+code would add about 15 minutes to a CI run on two cores (see Timing).
+
+Corners outside the specification
+---------------------------------
+
+The specification pairs ss transistors with the slow passives and ff transistors with
+the fast ones. ``make crossings`` runs the tune bench on the extracted netlist at the
+four corners of signoff/crossings.toml, which cross that pairing at -20 and 85 C, all
+at 1.2 V. It is run once, outside CI, and every row that the tune bench measures holds
+there. The figures are from its run in this change.
+
+=============  ==========  ============  ===========  ==============
+corner         idd_max_ua  cover_margin  swing_min    swing at outb
+=============  ==========  ============  ===========  ==============
+ss_bcs_cold    333.8       27.7 MHz      345.9 mV     275.4 mV
+ss_bcs_hot     339.8       27.6 MHz      284.5 mV     224.7 mV
+ff_wcs_cold    328.3       28.2 MHz      308.7 mV     235.8 mV
+ff_wcs_hot     336.0       27.3 MHz      247.2 mV     186.1 mV
+=============  ==========  ============  ===========  ==============
+
+The fast passives with ss transistors raise every frequency by about 5 % against
+ss_cold and ss_hot, and the slow ones with ff transistors lower it by about as much
+against the ff corners, but the codes' ranges still cover the band with 27 MHz to
+spare. The current stays between the ss and ff corners' values. The passives and the
+transistors each move it by 45 to 60 uA.
+
 The Leeson estimate
 -------------------
 
@@ -941,6 +1016,25 @@ ss_hot, and leeson_max_dbc reads 0 dBc/Hz, against -97.91 and -97.11 dBc/Hz with
 the fault. signoff cannot show either catch while pex gives no row a value, so both
 [[fault]] entries, for the leeson and the gain margin rows, stand in signoff/pending.
 
+The half_bank_cap fault
+~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/half_bank_cap.patch halves the area of bank unit 1's two capacitors, 4 by
+4 um in place of 4 by 8 um, which tests/fault.test holds at 50.3 % of the kit's
+capacitance. Codes 1 and 2 then switch in about the same capacitance, and the step
+from code 3 to code 4 doubles. On the extracted netlist of the patched copy (``make
+build`` and the tune bench outside signoff, a one-off run at the seven corners), code
+4's range at tt ends at 2439.7 MHz and code 3's begins at 2460.0 MHz, and
+cover_margin_mhz falls from 23.8 to -20.3 MHz. It falls to -20.2 and -20.7 MHz at
+tt_cold and tt_hot, to -3.0 and -7.8 MHz at ss_cold and ss_hot, and to 17.3 and
+11.9 MHz at ff_cold and ff_hot, where the hole lies above the band. The same run with
+unit 2 halved instead opened no hole. Its lowest frequency rose, and the margin fell to
+-23.5 and -34.2 MHz at the ff corners only, as a shortfall at 2400 MHz. Unit 0 at half
+area cannot be built. The kit's PCell draws the TopMetal1 plate of a 4 by 2 um
+capacitor narrower than TopMetal1 may be, and the layout refuses it. signoff cannot show
+the catch while pex gives no row a value, so the [[fault]] entry stands in
+signoff/pending.
+
 The first cut
 -------------
 
@@ -986,8 +1080,14 @@ idle machine, it took 4.7 s, about 3,200 steps a second. A wide .sp sweep of the
 openloop bench (1901 points) took 0.30 s. The Leeson inputs took the openloop bench
 from 16 s to 91 s a corner on one core. It now runs 32 .sp, 32 .noise and 16
 closed-loop transients a corner, where the architecture's table of benches plans
-16 .noise. At this speed the startup bench alone, two runs of 300k steps at seven
-corners, comes to about 11 minutes on two cores. The benches still to come must be
-counted against this run before they are added, and once signoff accepts the
-extracted netlist and runs the benches itself, ``make extracted`` leaves CI, which
-would otherwise run every bench twice.
+16 .noise.
+
+One start-up run of this change, code 7 at vtune 0 at ss_hot on the extracted netlist,
+took 300,023 steps in 86.5 s on one core, about 3,470 steps a second, while six other
+cores of the machine ran other simulations. The startup bench runs two of them a
+corner, besides its 32 .sp runs and two tune runs. Its whole run at tt with
+ERRVO_JOBS=2 on two cores took 144 s, and 275 s in the first version, which ran both
+tune ends of each code and so four start-up runs. The benches still to come must be counted against
+the CI run before they are added, and once signoff accepts the extracted netlist and
+runs the benches itself, ``make extracted`` leaves CI, which would otherwise run every
+bench twice.

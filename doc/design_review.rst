@@ -156,7 +156,8 @@ Second round
 
 These cases came from a second reading of the plan and the specification. S1 and S3
 were run in the shortest simulation that shows them, and ``make review`` repeats both.
-S2 has not been run, because the startup bench is not built yet.
+S2 is shown on a made-up waveform, because the cell's own supply step rings too little
+to show it.
 
 .. list-table::
    :header-rows: 1
@@ -180,13 +181,14 @@ S2 has not been run, because the startup bench is not built yet.
    * - S2
      - A supply step rings the tank above 90 % of its amplitude, so a slow start can
        pass the startup row.
-     - Not run: the startup bench is not built yet.
+     - tests/startup.test, startup-1.2: a ring of 0.3 V from the step passes 90 % of a
+       0.3 V settled amplitude within 5 ns. On the schematic at tt the step rings the tank
+       to 86 mV, under 90 % of its 312 mV.
      - medium
-     - t90 is the time after which the envelope stays above 90 % of the tune bench's
-       settled amplitude for that code and tune end. The rule stands in the startup
-       row of signoff/pending.
-     - Not built yet: the startup bench, with a test of ringing that dies before the
-       start.
+     - t90 is the time after which the envelope stays at or above 90 % of the tune
+       bench's settled amplitude for that code and tune end.
+     - tests/startup.test, startup-1.1: the same ring, dying within 10 ns, before a start
+       that reaches 90 % at 1.5 us gives 1.5 us within 2 ns.
    * - S3
      - The spiral's resistance had no temperature dependence, so the hot corners see
        too high a Q.

@@ -72,4 +72,25 @@ test bench-1.7 {a limits file that names the kit nokit is refused} -setup {
     file delete -force $scratch
 } -returnCodes error -result {errvo works with the ihp-sg13g2 kit only, not with 'nokit'}
 
+test bench-1.8 {a corner from the crossings' file: ss transistors with the fast passives} -body {
+    set folder [file join $scratch ss_bcs_hot]
+    errvo::bench::standalone $root [list --corner ss_bcs_hot --corners [file join $root signoff crossings.toml] \
+        --netlist $netlist --dir $folder]
+    set header [read_text [file join $folder header.spice]]
+    list [regexp {mos_ss\n} $header] [regexp {res_bcs\n} $header] [regexp {cap_bcs\n} $header] \
+        [regexp {\.temp 85\n} $header] [regexp {\.param vdd=1.2\n} $header] $env(SIGNOFF_CORNER)
+} -cleanup {
+    file delete -force $scratch
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        unset -nocomplain env($name)
+    }
+} -result {1 1 1 1 1 ss_bcs_hot}
+
+test bench-1.9 {a missing file of corners and a corner that it lacks fail} -body {
+    list [catch {errvo::bench::standalone $root [list --corner tt --corners [file join $scratch absent.toml] \
+            --netlist $netlist --dir [file join $scratch none]]} message] [string map [list $scratch SCRATCH] $message] \
+        [catch {errvo::bench::standalone $root [list --corner tt --corners [file join $root signoff crossings.toml] \
+            --netlist $netlist --dir [file join $scratch none]]} message] $message
+} -result {1 {the file of corners SCRATCH/absent.toml is missing} 1 {there is no corner 'tt' among ss_bcs_cold, ss_bcs_hot, ff_wcs_cold, ff_wcs_hot}}
+
 cleanupTests

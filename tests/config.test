@@ -19,7 +19,7 @@ test config-1.2 {a corner with its passives} -body {
 
 test config-1.3 {a corner that the limits file lacks fails with the names it has} -body {
     errvo::config::corner $limits sf_hot
-} -returnCodes error -result {there is no corner 'sf_hot'; the limits file has tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot}
+} -returnCodes error -result {there is no corner 'sf_hot' among tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot}
 
 test config-1.4 {tables, arrays of tables, arrays and comments} -body {
     set file [makeFile "kit = \"ihp-sg13g2\" # the kit\n\[spice\]\ninclude = \[\"a.lib\", \"b # c.lib\"\]\n\[\[bench\]\]\nname = \"tune\"\n\[\[bench\]\]\nname = \"openloop\"\nstretch = true\n" small.toml]

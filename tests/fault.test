@@ -151,5 +151,71 @@ test fault-half_spiral_q-7 {L across at 2.44 GHz and 85 C equals the unpatched m
     across_check 85 l_across_nh 1.0 0.01
 } -result ok
 
+# A copy of the size file with a fault applied, as in patched_model.
+proc patched_sizes {name patch} {
+    set folder [file join $::scratch $name]
+    file mkdir [file join $folder layout]
+    file copy -force [file join $::root layout osc2g4.sizes] [file join $folder layout osc2g4.sizes]
+    if {[catch {exec patch -p1 --batch --forward --fuzz=0 --reject-file=- --no-backup-if-mismatch \
+            -d $folder -i $patch 2>@1} output]} {
+        regsub {\s*child process exited abnormally$} $output "" output
+        error "[file tail $patch] does not apply to layout/osc2g4.sizes: $output"
+    }
+    return [file join $folder layout osc2g4.sizes]
+}
+
+proc sizes {file} {
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    set result {}
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s+(\S+)\s*$} $text] {
+        dict set result $key $value
+    }
+    return $result
+}
+
+test fault-half_bank_cap-1 {the half_bank_cap patch applies to the size file and halves bank unit 1's length alone} -body {
+    set before [sizes [file join $root layout osc2g4.sizes]]
+    set after [sizes [patched_sizes half_bank_cap [file join $faults half_bank_cap.patch]]]
+    set changed {}
+    dict for {key value} $before {
+        if {[dict get $after $key] != $value} {
+            lappend changed $key [expr {double([dict get $after $key]) / $value}]
+        }
+    }
+    list [dict size $before] [dict size $after] $changed
+} -result {47 47 {cbank1_l 0.5}}
+
+# The hand values are the kit's cap_cmim at tt: 1.5 fF/um2 of area and 0.04 fF/um of
+# perimeter (cornerCAP.lib and capacitors_mod.lib).
+test fault-half_bank_cap-2 {bank unit 1's capacitor falls from its hand value to the patched size's, within 1 %} -body {
+    set before [sizes [file join $root layout osc2g4.sizes]]
+    set after [sizes [patched_sizes half_bank_cap_sizes [file join $faults half_bank_cap.patch]]]
+    set deck [list "bank unit 1's capacitor before and after the fault" \
+        ".lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerCAP.lib] cap_typ"]
+    set hand {}
+    foreach name {before after} {
+        set w [dict get [set $name] cbank1_w]
+        set l [dict get [set $name] cbank1_l]
+        lappend deck "v$name $name 0 dc 0 ac 1" "x$name $name 0 cap_cmim w=${w}u l=${l}u"
+        dict set hand $name [expr {1.5 * $w * $l + 0.04 * 2 * ($w + $l)}]
+    }
+    lappend deck .control "ac lin 1 2.44e9 2.44e9" \
+        {let c_before = abs(imag(i(vbefore))) / (2 * pi * 2.44e9) * 1e15} \
+        {let c_after = abs(imag(i(vafter))) / (2 * pi * 2.44e9) * 1e15} \
+        {echo bank $&c_before $&c_after} .endc .end
+    set folder [errvo::ngspice::prepare [file join $scratch run_bank] [join $deck \n]]
+    errvo::ngspice::simulate [list $folder]
+    set in [open [file join $folder run.log] r]
+    set log [read $in]
+    close $in
+    if {![regexp -line {^bank (\S+) (\S+)\s*$} $log -> before_ff after_ff]} {
+        error "the run printed no capacitances, see $folder"
+    }
+    list [expr {abs($before_ff / [dict get $hand before] - 1) < 0.01}] [expr {abs($after_ff / [dict get $hand after] - 1) < 0.01}] \
+        [format %.3f [expr {[dict get $hand after] / [dict get $hand before]}]]
+} -result {1 1 0.503}
+
 file delete -force $scratch
 cleanupTests

@@ -232,7 +232,7 @@ test openloop-3.3 {a code out of range is refused} -body {
 
 test openloop-3.4 {a corner that the limits file lacks is refused} -body {
     errvo openloop --corner fs_hot
-} -result {1 {errvo: there is no corner 'fs_hot'; the limits file has tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot}}
+} -result {1 {errvo: there is no corner 'fs_hot' among tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_cold, ff_hot}}
 
 # a made-up cell in the schematic's form, for the deck's text
 set cell {.subckt osc2g4 vdd vss b0 b1 b2 vtune out outb

@@ -7,18 +7,24 @@ namespace eval errvo::bench {
     namespace export signoff standalone circuit parameters jobs figure
 }
 
-# A bench outside signoff, at a corner of the limits file on a given cell netlist:
-# writes the corner's header into the new run folder and sets the environment that
-# signoff would, so the bench runs as it does there. The arguments are
-# --corner NAME --netlist FILE --dir FOLDER.
+# A bench outside signoff, at a corner of the limits file (or of another file of
+# corners) on a given cell netlist: writes the corner's header into the new run folder
+# and sets the environment that signoff would, so the bench runs as it does there. The
+# arguments are --corner NAME --netlist FILE --dir FOLDER and optionally --corners FILE.
 proc errvo::bench::standalone {root arguments} {
+    set usage "a bench outside signoff takes --corner NAME --netlist FILE --dir FOLDER \[--corners FILE\]"
     set options [dict create --corner {} --netlist {} --dir {}]
     if {[llength $arguments] % 2} {
-        error "a bench outside signoff takes --corner NAME --netlist FILE --dir FOLDER"
+        error $usage
     }
+    set corners [file join $root signoff osc2g4.limits.toml]
     foreach {option value} $arguments {
+        if {$option eq "--corners"} {
+            set corners $value
+            continue
+        }
         if {![dict exists $options $option]} {
-            error "a bench outside signoff takes --corner NAME --netlist FILE --dir FOLDER, not $option"
+            error "$usage, not $option"
         }
         dict set options $option $value
     }
@@ -36,7 +42,10 @@ proc errvo::bench::standalone {root arguments} {
     }
     set limits [errvo::config::load [file join $root signoff osc2g4.limits.toml]]
     errvo::config::kit [dict get $limits kit]
-    set corner [errvo::config::corner $limits ${--corner}]
+    if {![file exists $corners]} {
+        error "the file of corners $corners is missing"
+    }
+    set corner [errvo::config::corner [errvo::config::load $corners] ${--corner}]
     set configuration [errvo::config::load [file join $root signoff osc2g4.toml]]
     set includes {}
     if {[dict exists $configuration spice include]} {

@@ -127,7 +127,7 @@ proc errvo::config::corner {limits name} {
         }
         lappend names [dict get $entry name]
     }
-    error "there is no corner '$name'; the limits file has [join $names {, }]"
+    error "there is no corner '$name' among [join $names {, }]"
 }
 
 # The header of a corner for the kit's ngspice models, as signoff writes it: model

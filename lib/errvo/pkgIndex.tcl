@@ -11,6 +11,7 @@ apply {{dir} {
         errvo::ninestep ninestep.tcl
         errvo::openloop openloop.tcl
         errvo::sparam sparam.tcl
+        errvo::startup startup.tcl
         errvo::sweep sweep.tcl
         errvo::testbench testbench.tcl
         errvo::tune tune.tcl

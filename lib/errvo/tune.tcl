@@ -115,13 +115,15 @@ proc errvo::tune::Net {testbench role} {
 }
 
 # The deck of one run. Code bit k sets bk to vdd, and tune end 1 sets vtune to vdd.
-# Extra, a dict, may give cards to add, vectors to write after the bench's own, names
-# to save besides, control commands to run before the transient, and a vtune level
-# (0, {vdd} or volts) in place of the tune end's.
+# Extra, a dict, may give cards to add, vectors to write after the bench's own (or
+# only, in place of them), names to save besides, control commands to run before the
+# transient, a vtune level (0, {vdd} or volts) in place of the tune end's, the
+# transient's stop and steps, and the deck's title.
 proc errvo::tune::deck {circuit testbench probes code end ikick {extra {}}} {
     variable settings
-    set extra [dict merge [dict create cards {} vectors {} save {} commands {} vtune [expr {$end ? "{vdd}" : 0}]] $extra]
-    set lines [list "* tune bench, code $code, vtune [dict get $extra vtune]"]
+    set extra [dict merge [dict create cards {} vectors {} save {} commands {} vtune [expr {$end ? "{vdd}" : 0}] \
+        stop [dict get $settings stop] steps [dict get $settings steps] title "tune bench"] $extra]
+    set lines [list "* [dict get $extra title], code $code, vtune [dict get $extra vtune]"]
     foreach card [dict get $circuit cards] {
         lappend lines [lindex $card 1]
     }
@@ -140,10 +142,14 @@ proc errvo::tune::deck {circuit testbench probes code end ikick {extra {}}} {
     lappend lines ".param [join $levels]"
 
     # closed-loop transient after the kick
-    set stop [dict get $settings stop]
-    set step [format %.6g [expr {$stop / [dict get $settings steps]}]]
-    set vectors [concat "v([dict get $probes output]) v([dict get $probes complement]) i([dict get $probes supply])" \
-        [dict get $extra vectors]]
+    set stop [dict get $extra stop]
+    set step [format %.6g [expr {$stop / [dict get $extra steps]}]]
+    if {[dict exists $extra only]} {
+        set vectors [dict get $extra only]
+    } else {
+        set vectors [concat "v([dict get $probes output]) v([dict get $probes complement]) i([dict get $probes supply])" \
+            [dict get $extra vectors]]
+    }
     lappend lines ".save [join [concat $vectors [dict get $extra save]]]" ".tran $step $stop 0 $step" \
         .control {*}[dict get $extra commands] run "wrdata tran.dat [join $vectors]" .endc .end
     return [join $lines \n]\n

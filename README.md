@@ -6,9 +6,10 @@ schematics and KLayout Python layouts of the project, the simulator is ngspice, 
 sign-off is the machine's `signoff` command.
 
 This release holds osc2g4 as a common-source stage, with its schematic, layout,
-extracted netlist, tune and openloop benches, the nine-step sweep that sized it and its
-tests. On the extracted netlist it meets the current, coverage, gain margin, swing and
-leeson rows at all seven corners, by the benches that `make extracted` runs.
+extracted netlist, tune, openloop and startup benches, the nine-step sweep that sized it
+and its tests. On the extracted netlist it meets the current, coverage, gain margin,
+swing, startup and leeson rows at all seven corners, by the benches that `make
+extracted` runs.
 signoff/pending lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
@@ -88,11 +89,16 @@ check of the loop at the typical corner (the loop opened at M1's gate, a kick, t
 resonator alone, its linear model and the spiral), and `make review` the tuning curves,
 the review cases and the spiral, finger and wiring runs of the design notes.
 
-`make extracted` runs the tune and openloop benches on the extracted netlist at the
-seven corners and prints their row figures. The per-code figures that it does not print
+`make extracted` runs the tune, openloop and startup benches on the extracted netlist
+at the seven corners and prints their row figures. The per-code figures that it does not print
 are in build/extracted/BENCH.CORNER.txt, and each run's deck and log in
 build/extracted/BENCH/CORNER/. `tclsh bin/errvo bench NAME --corner CORNER
---netlist FILE --dir FOLDER` runs one bench that way on any cell netlist.
+--netlist FILE --dir FOLDER` runs one bench that way on any cell netlist, and
+`--corners FILE` takes the corner from another file of corners than the limits file.
+
+`make crossings` runs the tune bench on the extracted netlist at the corners of
+signoff/crossings.toml, which pair the transistors and passives the other way from
+the specification's corners. It is run once, outside CI.
 
 `tclsh bin/errvo openloop --corner tt --code 3 --vtune 0.6` prints the open-loop
 figures of one code and tune voltage on the schematic, or on the netlist that
@@ -122,6 +128,6 @@ runs `make extracted` in its place.
 | xschem/ | schematics, symbols and the project's xschemrc |
 | spice/ | the spiral model, hand-check and review decks |
 | layout/ | osc2g4.py (the floorplan), sg13g2.py (helpers any cell can use), the size file osc2g4.sizes that the schematic reads too, and extract.py |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configuration, locked limits, the crossings' corners and the pending list |
 | tests/ | tcltest suites, cases/ (the project's inputs) and faults/ (planted faults) |
 | doc/ | design notes and the review table |
