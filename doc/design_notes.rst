@@ -452,8 +452,10 @@ same bound.
 The start waits for the reference. At the step CB holds pbias near vdd, so MP carries
 almost no current. pbias then falls through RR towards its settled 0.60 V, and the
 loop starts as it nears it. In a run at tt on the schematic (code 7, vtune 0) the
-supply step rings the tank to 86 mV, under 90 % of the 312 mV at which the tune bench
-settles, and the ring dies within 10 ns. The envelope then stays at about 1 mV or less
+supply step lifts out by about 0.1 V and rings the tank by about 64 mV around that
+level, under 90 % of the 312 mV at which the tune bench settles. The first window,
+which holds out's sample of 0 V before the step, reads 86 mV, and the ring dies within
+10 ns. The envelope then stays at about 1 mV or less
 until 130 ns, and t90 is 158 ns.
 
 The figures below come from the startup bench on the extracted netlist at each corner,
@@ -476,8 +478,8 @@ ff_hot     c7_v0      0.1292      c6_v0      0.1295      4.54 dB
 
 The bench runs each code at one tune end only. A first version of the bench ran both
 tune ends, at tt and ss_hot on the extracted netlist, and in each of the four pairs the
-end of greater margin, vtune 1.2 V, reached 90 % sooner, by 0.6 to 8.7 ns. A second 300k-step run a
-code would add about 15 minutes to a CI run on two cores (see Timing).
+end of greater margin, vtune 1.2 V, reached 90 % sooner, by 0.6 to 8.7 ns. A second
+300k-step run a code would add about 15 minutes to a CI run on two cores (see Timing).
 
 Corners outside the specification
 ---------------------------------
@@ -497,10 +499,10 @@ ff_wcs_cold    328.3       28.2 MHz      308.7 mV     235.8 mV
 ff_wcs_hot     336.0       27.3 MHz      247.2 mV     186.1 mV
 =============  ==========  ============  ===========  ==============
 
-The fast passives with ss transistors raise every frequency by about 5 % against
-ss_cold and ss_hot, and the slow ones with ff transistors lower it by about as much
-against the ff corners, but the codes' ranges still cover the band with 27 MHz to
-spare. The current stays between the ss and ff corners' values. The passives and the
+The fast passives with ss transistors raise the top of code 0 and the bottom of code 7
+by 4 to 6 % against ss_cold and ss_hot, and the slow ones with ff transistors lower
+them by about as much against the ff corners, but the codes' ranges still cover the
+band with at least 27 MHz to spare. The current stays between the ss and ff corners' values. The passives and the
 transistors each move it by 45 to 60 uA.
 
 The Leeson estimate

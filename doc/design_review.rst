@@ -183,7 +183,7 @@ to show it.
        pass the startup row.
      - tests/startup.test, startup-1.2: a ring of 0.3 V from the step passes 90 % of a
        0.3 V settled amplitude within 5 ns. On the schematic at tt the step rings the tank
-       to 86 mV, under 90 % of its 312 mV.
+       by about 64 mV, under 90 % of its 312 mV.
      - medium
      - t90 is the time after which the envelope stays at or above 90 % of the tune
        bench's settled amplitude for that code and tune end.

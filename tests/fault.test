@@ -189,7 +189,7 @@ test fault-half_bank_cap-1 {the half_bank_cap patch applies to the size file and
 
 # The hand values are the kit's cap_cmim at tt: 1.5 fF/um2 of area and 0.04 fF/um of
 # perimeter (cornerCAP.lib and capacitors_mod.lib).
-test fault-half_bank_cap-2 {bank unit 1's capacitor falls from its hand value to the patched size's, within 1 %} -body {
+test fault-half_bank_cap-2 {bank unit 1's capacitor falls to 50.3 % of its value in the kit's model, as the hand values do} -body {
     set before [sizes [file join $root layout osc2g4.sizes]]
     set after [sizes [patched_sizes half_bank_cap_sizes [file join $faults half_bank_cap.patch]]]
     set deck [list "bank unit 1's capacitor before and after the fault" \
@@ -213,9 +213,10 @@ test fault-half_bank_cap-2 {bank unit 1's capacitor falls from its hand value to
     if {![regexp -line {^bank (\S+) (\S+)\s*$} $log -> before_ff after_ff]} {
         error "the run printed no capacitances, see $folder"
     }
+    set ratio [expr {[dict get $hand after] / [dict get $hand before]}]
     list [expr {abs($before_ff / [dict get $hand before] - 1) < 0.01}] [expr {abs($after_ff / [dict get $hand after] - 1) < 0.01}] \
-        [format %.3f [expr {[dict get $hand after] / [dict get $hand before]}]]
-} -result {1 1 0.503}
+        [format %.3f $ratio] [expr {abs($after_ff / $before_ff - $ratio) < 0.002}]
+} -result {1 1 0.503 1}
 
 file delete -force $scratch
 cleanupTests

@@ -201,6 +201,17 @@ test startup-6.1 {a garbled, missing or two-vector output file fails} -body {
     set results
 } -result {1 {wrdata file FILE line 2 holds '0.6x', which is not a finite number} 1 {wrdata file FILE is missing} 1 {wrdata file FILE line 1 has 4 columns, not 2}}
 
+test startup-6.2 {a start-up run cut short, or run in too few steps, fails} -body {
+    set full {}
+    for {set i 0} {$i <= 300} {incr i} {
+        lappend full [expr {$i * 1e-8}]
+    }
+    list [catch {errvo::startup::complete $full 3e-6 300} message] $message \
+        [catch {errvo::startup::complete [lrange $full 0 150] 3e-6 300} message] $message \
+        [catch {errvo::startup::complete [lrange $full 0 end-2] 3e-6 300} message] $message \
+        [catch {errvo::startup::complete [concat [lrange $full 0 149] [lrange $full 151 end]] 3e-6 300} message] $message
+} -result {0 {} 1 {the start-up run ends at 1.5e-06 s, short of its 3e-06 s} 1 {the start-up run ends at 2.98e-06 s, short of its 3e-06 s} 1 {the start-up run took 299 steps, fewer than its 300}}
+
 proc Exit {caught options} {
     set code [expr {$caught ? [dict get $options -errorcode] : ""}]
     if {[lindex $code 0] eq "CHILDSTATUS"} {
@@ -247,18 +258,21 @@ proc ideal {} {
     return $::ideal
 }
 
-test startup-7.1 {the bench on the ideal cell: one tune end each of codes 0 and 1, whose margins are equal} -constraints ngspice -body {
+test startup-7.1 {the bench on the ideal cell runs codes 7 and 6 at vtune 1.2 V, the most loaded} -constraints ngspice -body {
     lassign [ideal] code output errors
-    list $code [lsort [dict keys [figures $output]]] $errors
-} -result {0 {gm_c0_v0_db gm_c1_v0_db settled_c0_v0_mv settled_c1_v0_mv steps_c0_v0 steps_c1_v0 t90_c0_v0_us t90_c1_v0_us t90_max_us} {errvo: start-up runs c0_v0, c1_v0, of least open-loop gain margin
-}}
+    set found [figures $output]
+    list $code [lsort [dict keys $found]] $errors \
+        [expr {[dict get $found gm_c7_v1_db] < [dict get $found gm_c6_v1_db]}] \
+        [expr {[dict get $found settled_c7_v1_mv] < [dict get $found settled_c6_v1_mv]}]
+} -result {0 {gm_c6_v1_db gm_c7_v1_db settled_c6_v1_mv settled_c7_v1_mv steps_c6_v1 steps_c7_v1 t90_c6_v1_us t90_c7_v1_us t90_max_us} {errvo: start-up runs c7_v1, c6_v1, of least open-loop gain margin
+} 1 1}
 
 # The same start-up deck run again, with ngspice's own meas in place of wrdata: the
 # first time out rises through its settled mean plus 90 % of its settled swing, both
-# read over the run's last 100 ns.
-test startup-7.2 {t90 agrees within 2 % with ngspice's own reading of the same transient} -constraints ngspice -body {
+# read over the run's last 100 ns. 1 % tells a level of 87 % from one of 90 %.
+test startup-7.2 {t90 agrees within 1 % with ngspice's own reading of the same transient} -constraints ngspice -body {
     ideal
-    set run [file join $scratch ideal run start_c0_v0]
+    set run [file join $scratch ideal run start_c7_v1]
     set second [file join $scratch second]
     file mkdir $second
     file copy [file join $run .spiceinit] $second
@@ -279,8 +293,8 @@ test startup-7.2 {t90 agrees within 2 % with ngspice's own reading of the same t
     if {![regexp -line {^second\s+=\s+(\S+)} $log -> reading]} {
         error "ngspice gave no reading: $log"
     }
-    set t90 [expr {[dict get [figures [lindex [ideal] 1]] t90_c0_v0_us] * 1e-6}]
-    list [expr {abs($t90 / $reading - 1) < 0.02}] [expr {$reading > 50e-9}]
+    set t90 [expr {[dict get [figures [lindex [ideal] 1]] t90_c7_v1_us] * 1e-6}]
+    list [expr {abs($t90 / $reading - 1) < 0.01}] [expr {$reading > 50e-9}]
 } -result {1 1}
 
 test startup-7.3 {a loop too weak to start prints 3 us as a bound and exits zero} -constraints ngspice -body {

@@ -8,7 +8,7 @@ package require errvo::wrdata
 package provide errvo::startup 0.1
 
 namespace eval errvo::startup {
-    namespace export main choose envelope t90 stepped waveform report
+    namespace export main choose envelope t90 stepped waveform complete report
 
     # The supply steps from 0 to vdd in rise, and the run takes steps of stop/steps.
     # Each chosen code runs at its tune end of less margin only: a second 300k-step run
@@ -74,11 +74,12 @@ proc errvo::startup::main {root arguments} {
     foreach name $chosen {
         set settled [errvo::tune::Measure $name [file join $folder settle_$name]]
         lassign [waveform [file join $folder start_$name]] time output
+        complete $time [dict get $settings stop] [dict get $settings steps]
         set run [dict create gm_db [dict get $margins $name] steps [expr {[llength $time] - 1}]]
         if {[dict get $settled state] ne "steady"} {
             puts stderr "errvo: run $name has no settled amplitude, because its tune run does not oscillate\
                 ([dict get $settled reason]); its t90 is printed as the run's length, a lower bound"
-            dict set runs $name [dict merge $run [dict create t90 [lindex $time end] bound 1]]
+            dict set runs $name [dict merge $run [dict create t90 [dict get $settings stop] bound 1]]
             continue
         }
         set amplitude [dict get $settled swing]
@@ -241,6 +242,19 @@ proc errvo::startup::t90 {t v settled period {fraction 0.9} {length 1.5}} {
 # The time and the output's voltage that a start-up run wrote.
 proc errvo::startup::waveform {folder} {
     return [errvo::wrdata::load [file join $folder tran.dat] 1]
+}
+
+# Fail unless a run reached stop in at least steps steps, so that a run cut short
+# cannot pass for one that has no start.
+proc errvo::startup::complete {time stop steps} {
+    set step [expr {double($stop) / $steps}]
+    set end [lindex $time end]
+    if {$end < $stop - $step} {
+        error [format "the start-up run ends at %.4g s, short of its %.4g s" $end $stop]
+    }
+    if {[llength $time] - 1 < $steps} {
+        error "the start-up run took [expr {[llength $time] - 1}] steps, fewer than its $steps"
+    }
 }
 
 # The figure lines: per run its open-loop gain margin, settled amplitude, time steps

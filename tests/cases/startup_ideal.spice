@@ -3,9 +3,12 @@
 * that the loop starts only once the bias has risen, as the cell's reference does. The
 * transconductor's current saturates at 0.6 mA whatever the bias, so the amplitude
 * settles soon after the start. CK couples the supply step into the tank, and the
-* 1 GOhm feed only sets the DC level of out and outb. The transconductor and the coil
-* are stand-ins under the kit's model names, so that the openloop reading's break
-* finds M1 as it does in the cell.
+* 1 GOhm feed only sets the DC level of out and outb. BL loads the tank more at each
+* bank bit and at vtune, 10, 20 and 40 uS per volt of b0, b1 and b2 and 15 uS per
+* volt of vtune, so that code 7 at vtune 1.2 V has the least gain margin and code 6
+* at vtune 1.2 V the next. The transconductor and the coil are stand-ins under the
+* kit's model names, so that the openloop reading's break finds M1 as it does in the
+* cell.
 .subckt osc2g4 vdd vss b0 b1 b2 vtune out outb
 XM1 out outb vss bias sg13_lv_nmos
 XL1 out outb vss inductor2
@@ -15,6 +18,7 @@ RB out vdd 1G
 RR vdd bias 100k
 CR bias vss 1p
 CK vdd out 5f
+BL out outb I = (10u * v(b0,vss) + 20u * v(b1,vss) + 40u * v(b2,vss) + 15u * v(vtune,vss)) * v(out,outb)
 .ends
 .subckt sg13_lv_nmos d g s b
 B1 d s I = 0.6m * tanh(8.33 * v(b,s) * v(g,s))
