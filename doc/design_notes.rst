@@ -458,8 +458,9 @@ which holds out's sample of 0 V before the step, reads 86 mV, and the ring dies 
 10 ns. The envelope then stays at about 1 mV or less
 until 130 ns, and t90 is 158 ns.
 
-The figures below come from the startup bench on the extracted netlist at each corner,
-run outside signoff as ``make extracted`` runs it, in one-off runs of this change.
+The figures below come from ``make extracted`` in the clean-clone CI run of commit
+590e7cd (see Timing), which runs the startup bench on the extracted netlist at each
+corner outside signoff.
 t90_max_us is the greater of each row's two t90, from 0.118 us at ff_cold to 0.222 us
 at ss_hot, so every corner meets the startup row by more than a factor of nine.
 
@@ -488,7 +489,7 @@ The specification pairs ss transistors with the slow passives and ff transistors
 the fast ones. ``make crossings`` runs the tune bench on the extracted netlist at the
 four corners of signoff/crossings.toml, which cross that pairing at -20 and 85 C, all
 at 1.2 V. It is run once, outside CI, and every row that the tune bench measures holds
-there. The figures are from its run in this change.
+there. The figures are from its run on the tree of commit 590e7cd.
 
 =============  ==========  ============  ===========  ==============
 corner         idd_max_ua  cover_margin  swing_min    swing at outb
@@ -1052,25 +1053,31 @@ first cut's figures stay in the history of this file.
 Timing
 ------
 
-One whole CI run was timed on a fresh clone of commit 7a5570e, so that ``make build``
+One whole CI run was timed on a fresh clone of commit 590e7cd, so that ``make build``
 made the venv and every netlist, layout and extraction anew, with a copy of the lock
 beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and
-ERRVO_JOBS=2, after every other process of the machine had been moved to its other six
-cores. .ci/run prints the time of each of its steps, and tcltest and signoff print
-their own parts. The whole run took 1567 s.
+ERRVO_JOBS=2, while the machine's other six cores ran other short jobs at times. .ci/run
+prints the time of each of its steps, and tcltest and signoff print their own parts.
+The whole run took 2854 s, within the 60 minutes that the Errvo architecture, section
+10, allows and over the 30 that it plans.
 
-================================================  =========
-step                                              wall time
-================================================  =========
-apt-get update and install                        3 s
-make build, with the venv's install               64 s
-klayout-pex inside it                             22 s
-tclsh tests/all.tcl (372 tests)                   420 s
-signoff run (pex 9 s, spec 9 s, drc 19 s,         51 s
-lvs 15 s, faults 31 s)
-make size: the sweep of 36 points                 220 s
-make extracted: tune and openloop at 7 corners    809 s
-================================================  =========
+==================================================  =========
+step                                                wall time
+==================================================  =========
+apt-get update and install                          4 s
+make build, with the venv's install                 92 s
+klayout-pex inside it                               32 s
+tclsh tests/all.tcl (400 tests)                     524 s
+signoff run (pex 10 s, spec 10 s, drc 23 s,         102 s
+lvs 17 s, faults 77 s)
+make size: the sweep of 36 points                   277 s
+make extracted: tune, openloop and startup at 7     1855 s
+corners
+==================================================  =========
+
+The startup bench added about 1040 s to ``make extracted``, against 809 s for the tune
+and openloop benches in the run of commit 7a5570e. The start-up figures of that
+``make extracted`` run are those of the table in Start-up.
 
 signoff runs no bench now, because its pex refuses the extracted netlist. The tests
 take longer than the 5 minutes that the Errvo architecture, section 10, plans, most
