@@ -24,9 +24,12 @@ all: size
 # times their ratio.
 SWEEP_F0 = 2558e6
 
+# GRID may give the sweep's --widths and --capacitances; CI runs the three by three
+# points around the chosen design
+GRID =
 size: $(NETLISTS)
 	rm -rf build/sweep build/size build/report
-	tclsh bin/errvo size --f0 $(SWEEP_F0)
+	tclsh bin/errvo size --f0 $(SWEEP_F0) $(GRID)
 
 sweep: $(NETLISTS)
 	rm -rf build/sweep
@@ -42,18 +45,24 @@ test: build
 	signoff run signoff/osc2g4.toml
 
 # signoff's pex refuses the project's extracted netlist (see signoff/pending), so its rows
-# are not measured there; this runs the same benches on it at every corner instead
+# get no value there. The stand-in runs the same benches on that netlist at every corner,
+# and errvo rows then holds each row to their figures. Where signoff's last report shows
+# that pex passed, the benches are not run and errvo rows says why. An error of the first
+# errvo rows only leaves the benches out, because the second one stops on it.
 CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
 extracted: build
 	rm -rf build/extracted
 	mkdir -p build/extracted
-	for corner in $(CORNERS); do \
-	  for bench in tune openloop startup; do \
-	    tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
-	      > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
-	    echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc|t90_max_us) ' build/extracted/$$bench.$$corner.txt) ; \
+	if tclsh bin/errvo rows --stand-in; then \
+	  for corner in $(CORNERS); do \
+	    for bench in tune openloop startup; do \
+	      tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
+	        > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
+	      echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc|t90_max_us) ' build/extracted/$$bench.$$corner.txt) ; \
+	    done ; \
 	  done ; \
-	done
+	fi
+	tclsh bin/errvo rows build/extracted
 
 # the tune bench on the extracted netlist at the corners that cross the specification's
 # pairing of transistors and passives, run once outside CI

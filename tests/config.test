@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require errvo::config
 
-configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-config-[pid]]
+configure {*}$argv -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-config-[pid]]
 file mkdir [temporaryDirectory]
 set limits [errvo::config::load [file join $root signoff osc2g4.limits.toml]]
 

@@ -3,10 +3,12 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require errvo::ngspice
+package require errvo::fault
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-fault-[pid]]
 file mkdir $scratch
 set faults [file join $root tests faults]
+testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]}]
 set temperatures {-20 27 85}
 
 # spiral geometry from the size file, in metres
@@ -217,6 +219,125 @@ test fault-half_bank_cap-2 {bank unit 1's capacitor falls to 50.3 % of its value
     list [expr {abs($before_ff / [dict get $hand before] - 1) < 0.01}] [expr {abs($after_ff / [dict get $hand after] - 1) < 0.01}] \
         [format %.3f $ratio] [expr {abs($after_ff / $before_ff - $ratio) < 0.002}]
 } -result {1 1 0.503 1}
+
+# The faults' command: a tree of its own with the ideal cell as its extracted netlist,
+# two corners, a swing row and a row whose figure no bench prints, and two faults of the
+# swing row. weak.patch cuts the cell's negative conductance from 0.7 to 0.3 mS, under
+# the coil's least loss, so that the cell does not oscillate; nothing.patch changes a
+# comment.
+proc command_tree {name {corners {}}} {
+    set tree [file join $::scratch $name]
+    file mkdir [file join $tree bin] [file join $tree signoff] [file join $tree spice] [file join $tree tests faults] \
+        [file join $tree build netlist] [file join $tree build extract]
+    file copy [file join $::root bin errvo] [file join $tree bin errvo]
+    file link -symbolic [file join $tree lib] [file join $::root lib]
+    file copy [file join $::root spice spiral.lib] [file join $tree spice spiral.lib]
+    file copy [file join $::root tests cases tb_small.spice] [file join $tree build netlist tb_osc2g4.spice]
+    file copy [file join $::root tests cases cells_ideal.spice] [file join $tree build extract osc2g4.spice]
+    set limits {kit = "ihp-sg13g2"}
+    foreach {corner process temp} {tt tt 27 ss_hot ss 85} {
+        append limits "\n\n\[\[corner\]\]\nname = \"$corner\"\nprocess = \"$process\"\nvdd = 1.2\ntemp = $temp"
+    }
+    append limits "\n\n\[\[spec\]\]\nname = \"swing\"\nfigure = \"tune.swing_min_mv\"\nmin = 200"
+    append limits "\n\n\[\[spec\]\]\nname = \"unprinted\"\nfigure = \"tune.unprinted_mv\"\nmin = 0\n"
+    write_text [file join $tree signoff osc2g4.limits.toml] $limits
+    set configuration "include = \"signoff/osc2g4.limits.toml\"\n\n\[spice\]\ninclude = \[\"spice/spiral.lib\"\]\n"
+    foreach {fault patch row} {weak_command weak swing nothing_command nothing swing unprinted_command nothing unprinted} {
+        append configuration "\n\[\[fault\]\]\nname = \"$fault\"\npatch = \"tests/faults/$patch.patch\"\nbuild = \"true\"\n"
+        append configuration "command = \"tclsh bin/errvo fault $row\"\nsays = \"$row: the row misses\"\n"
+    }
+    write_text [file join $tree signoff osc2g4.toml] $configuration
+    if {$corners eq ""} {
+        set corners {weak_command ss_hot nothing_command tt unprinted_command tt}
+    }
+    set text ""
+    foreach {fault named} $corners {
+        append text "\[\[fault\]\]\nname = \"$fault\"\ncorners = \[[join [lmap corner $named {format {"%s"} $corner}] {, }]\]\n\n"
+    }
+    write_text [file join $tree tests faults corners.toml] $text
+    write_text [file join $tree tests faults weak.patch] [join {
+        {deliberate test bug: the ideal cell's negative conductance at 0.3 mS, too little to oscillate}
+        {--- a/build/extract/osc2g4.spice}
+        {+++ b/build/extract/osc2g4.spice}
+        {@@ -10 +10 @@}
+        {-B1 out outb I = -0.7m*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
+        {+B1 out outb I = -0.3m*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
+    } \n]\n
+    write_text [file join $tree tests faults nothing.patch] [join {
+        {deliberate test bug: a comment of the ideal cell changed, which leaves the circuit as it is}
+        {--- a/build/extract/osc2g4.spice}
+        {+++ b/build/extract/osc2g4.spice}
+        {@@ -1 +1 @@}
+        {-* An ideal-element stand-in for osc2g4: a coil floating between out and outb with a}
+        {+* An ideal-element stand-in for osc2g4, a coil floating between out and outb with a}
+    } \n]\n
+    return $tree
+}
+
+proc write_text {file text} {
+    set out [open $file w]
+    puts -nonewline $out $text
+    close $out
+}
+
+proc plant {tree patch} {
+    exec patch -p1 --batch --forward --fuzz=0 --silent -d $tree -i [file join $tree tests faults $patch.patch]
+}
+
+# errvo fault in the tree, run from its root as signoff runs it: exit code and output
+proc fault_command {tree row} {
+    set caught [catch {exec env -C $tree ERRVO_JOBS=2 [info nameofexecutable] bin/errvo fault $row 2>@1} output options]
+    set code [expr {$caught ? [lindex [dict get $options -errorcode] 2] : 0}]
+    list $code [regsub {\n?child process exited abnormally$} $output ""]
+}
+
+test fault-command-1 {the planted fault is found by its patch, and a tree with none has none} -body {
+    set tree [command_tree planted]
+    set faults [errvo::fault::faults [file join $tree signoff osc2g4.toml]]
+    set swing [dict filter $faults script {name fault} {expr {[dict get $fault row] eq "swing"}}]
+    set none [errvo::fault::planted $tree $swing]
+    plant $tree weak
+    list $none [errvo::fault::planted $tree $swing] [dict keys $swing] \
+        [errvo::fault::corners [file join $tree tests faults corners.toml] $faults swing {tt ss_hot}]
+} -result {{} weak_command {weak_command nothing_command} {weak_command ss_hot nothing_command tt}}
+
+test fault-command-2 {on a tree whose patch changes nothing the row holds at both corners, exit zero, no catch} -constraints ngspice -body {
+    set tree [command_tree nothing]
+    plant $tree nothing
+    lassign [fault_command $tree swing] code output
+    list $code [regexp {swing: the row misses} $output] [lindex [split $output \n] 0] [lindex [split $output \n] end]
+} -result {0 0 {swing: fault nothing_command is planted in this tree; its corners tt come first} {swing holds at every corner: tt, ss_hot}}
+
+test fault-command-3 {on a tree with the weak cell the row misses at the fault's own corner first, exit one} -constraints ngspice -body {
+    set tree [command_tree weak]
+    plant $tree weak
+    lassign [fault_command $tree swing] code output
+    list $code [lindex [split $output \n] end] [file exists [file join $tree build fault swing ss_hot]] \
+        [file exists [file join $tree build fault swing tt]]
+} -result {1 {swing: the row misses at ss_hot} 1 0}
+
+test fault-command-4 {a fault of the row with no corners named fails with a message and no catch} -body {
+    set tree [command_tree unnamed {nothing_command tt unprinted_command tt}]
+    plant $tree weak
+    fault_command $tree swing
+} -result {1 {errvo: fault weak_command names no corners in corners.toml}}
+
+test fault-command-5 {a bench that prints no figure of the row fails with a message and no catch} -constraints ngspice -body {
+    set tree [command_tree unprinted]
+    lassign [fault_command $tree unprinted] code output
+    list $code [lindex [split $output \n] end]
+} -result {1 {errvo: the tune bench printed no unprinted_mv at tt}}
+
+test fault-command-6 {a faults file that names an unknown fault, a corner off the row, or no file at all fails} -body {
+    set results {}
+    foreach {name corners} {unknown {nosuch_command tt} offrow {weak_command ff_cold nothing_command tt unprinted_command tt}} {
+        set tree [command_tree $name $corners]
+        lappend results [fault_command $tree swing]
+    }
+    set tree [command_tree nofile]
+    file delete [file join $tree tests faults corners.toml]
+    lappend results [string map [list $tree TREE] [fault_command $tree swing]]
+} -result {{1 {errvo: corners.toml names the fault nosuch_command, which runs no errvo fault command in the signoff configuration}} {1 {errvo: fault weak_command names the corner ff_cold, which is not one of row swing's}} {1 {errvo: configuration file TREE/tests/faults/corners.toml is missing}}}
 
 file delete -force $scratch
 cleanupTests

@@ -4,7 +4,7 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require errvo::netlist
 
-configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-netlist-[pid]]
+configure {*}$argv -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-netlist-[pid]]
 file mkdir [temporaryDirectory]
 set env(PDK_ROOT) [file join [temporaryDirectory] kit]
 

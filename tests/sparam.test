@@ -5,7 +5,7 @@ package require errvo::sparam
 package require errvo::ngspice
 package require errvo::complex
 
-configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-sparam-[pid]]
+configure {*}$argv -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-sparam-[pid]]
 file mkdir [temporaryDirectory]
 testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_ROOT)]
     && [file exists [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]}]

@@ -112,6 +112,91 @@ test startup-2.2 {a waveform shorter than a window, unequal lists and a bad peri
     set results
 } -result {1 {the waveform is shorter than one window of 3e-09 s} 1 {the waveform has 41 times and 40 values} 1 {the period must be a positive time, not '0'} 1 {the period must be a positive time, not 'x'} 1 {a window must be a whole number of half periods, at least one period, not 0.75 periods} 1 {a window must be a whole number of half periods, at least one period, not 0.5 periods}}
 
+# The early stop: a made-up carrier of 500 MHz to 0.5 us, held over its last 50 cycles
+# (100 ns), with a bias that moves by slope volts a second.
+proc early {amplitude {slope 0} {stop 0.5e-6}} {
+    lassign [waveform 500e6 50e-12 $stop $amplitude] t v
+    set bias [lmap now $t {expr {0.6 + $slope * $now}}]
+    list $t $v $bias
+}
+
+# A dip to 70 % of the swing at 0.46 us, which lies under 90 % where exp(-x^2) > 1/3,
+# so up to x = 1.048, 0.4652 us. The 3 us run's t90 then lies there, up to 1.5 ns earlier
+# where a window of 1.5 cycles reaches past the dip.
+proc dip {now} {
+    set x [expr {($now - 0.46e-6) / 5e-9}]
+    expr {[start 0.2e-6 $now] * (abs($x) > 6 ? 1 : 1 - 0.3 * exp(-$x * $x))}
+}
+
+test startup-9.1 {a start held to the early stop gives the t90 of the same start run to 3 us} -body {
+    lassign [early {start 0.2e-6}] t v bias
+    set check [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3]
+    set early [errvo::startup::t90 $t $v 0.3 2e-9]
+    set full [t90 {start 0.2e-6}]
+    list [dict get $check held] [dict get $early bound] [near [dict get $early t90] 0.2e-6 2e-9] \
+        [expr {[dict get $early t90] == [dict get $full t90]}]
+} -result {1 0 ok 1}
+
+test startup-9.2 {an envelope that dips under 90 % within the held cycles makes the bench run on} -body {
+    lassign [early dip] t v bias
+    set check [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3]
+    set late [dict get [errvo::startup::t90 {*}[lrange [waveform 500e6 50e-12 3e-6 dip] 0 1] 0.3 2e-9] t90]
+    list [dict get $check held] [regexp {at 0\.45\d\d us} [dict get $check reason]] [near $late 0.4645e-6 1.5e-9]
+} -result {0 1 ok}
+
+# 50 cycles of 2 ns put the halves' means 50 ns apart, so a bias that moves by
+# 9,800 V/s moves them by 0.49 mV and one of 10,200 V/s by 0.51 mV.
+test startup-9.3 {a bias that moves just under or just over 0.5 mV between the halves, either way} -body {
+    set results {}
+    foreach slope {9800 10200 -9800 -10200} {
+        lassign [early {start 0.2e-6} $slope] t v bias
+        lappend results [dict get [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3] held]
+    }
+    set results
+} -result {1 0 1 0}
+
+test startup-9.4 {a run shorter than its held cycles and a bias of another length fail} -body {
+    lassign [early {start 0.2e-6} 0 0.08e-6] t v bias
+    lassign [early {start 0.2e-6}] t2 v2 bias2
+    list [catch {errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.5e-3} message] $message \
+        [catch {errvo::startup::held $t2 $v2 [lrange $bias2 1 end] 0.3 2e-9 0.9 1.5 50 0.5e-3} message] $message
+} -result {1 {the run of 8e-08 s is shorter than the 50 cycles that it must hold} 1 {the waveform has 10001 times and 10000 values of the bias}}
+
+# A start that settles by 0.3 us and then falls by slope of the settled swing a second
+# from 0.4 us, scaled by scale.
+proc sinking {slope scale now} {
+    expr {$scale * [start 0.2e-6 $now] * ($now < 0.4e-6 ? 1 : 1 - $slope * ($now - 0.4e-6))}
+}
+
+# Falling by 20 % a microsecond, the swing is still 98 % at 0.5 us but under 90 % from
+# 0.9 us. The means of the halves of the last 50 cycles lie 49 ns apart, since only
+# whole windows count, so they differ by 0.98 % of the swing.
+test startup-9.5 {a swing that still falls at the early stop and dips under 90 % after it makes the bench run on} -body {
+    lassign [early {sinking 0.2e6 1}] t v bias
+    set check [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3]
+    set full [errvo::startup::t90 {*}[lrange [waveform 500e6 50e-12 3e-6 {sinking 0.2e6 1}] 0 1] 0.3 2e-9]
+    list [dict get $check held] [regexp {moves by -0\.98 % of the settled amplitude} [dict get $check reason]] [dict get $full bound]
+} -result {0 1 1}
+
+# 90,000 and 110,000 per second move the halves' means by 0.44 and 0.54 % of the swing
+test startup-9.6 {a swing that moves by a little under or over 0.5 % between the halves, either way} -body {
+    set results {}
+    foreach slope {0.09e6 0.11e6 -0.09e6 -0.11e6} {
+        lassign [early [list sinking $slope 1]] t v bias
+        lappend results [dict get [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3] held]
+    }
+    set results
+} -result {1 0 1 0}
+
+test startup-9.7 {a steady swing just within or just beyond 3 % of the tune run's, below or above it} -body {
+    set results {}
+    foreach scale {0.971 0.969 1.029 1.031} {
+        lassign [early [list sinking 0 $scale]] t v bias
+        lappend results [dict get [errvo::startup::held $t $v $bias 0.3 2e-9 0.9 1.5 50 0.03 0.005 0.5e-3] held]
+    }
+    set results
+} -result {1 0 1 0}
+
 # margins of the sixteen runs, the least two codes given last or first
 proc margins {args} {
     set result {}
@@ -162,15 +247,15 @@ test startup-3.6 {a margin that is not a number, a code with one end and a bad n
 } -result {1 {run c3_v0 has no finite gain margin ('nan')} 1 {code 2 needs a gain margin at both tune ends} 1 {'c8_v0' is not a run name of a code and tune end} 1 {1 codes have gain margins, fewer than the 2 to run}}
 
 test startup-4.1 {t90_max_us is the longest run's, whichever order the runs come in} -body {
-    set short {gm_db 3.3 steps 300000 t90 0.2e-6 bound 0 amplitude 0.22}
-    set long {gm_db 3.5 steps 300010 t90 1.2e-6 bound 0 amplitude 0.23}
+    set short {gm_db 3.3 steps 50000 stop 0.5e-6 t90 0.2e-6 bound 0 amplitude 0.22}
+    set long {gm_db 3.5 steps 300010 stop 3e-6 t90 1.2e-6 bound 0 amplitude 0.23}
     list [lindex [errvo::startup::report [dict create c7_v0 $short c6_v0 $long]] end] \
         [lindex [errvo::startup::report [dict create c6_v0 $long c7_v0 $short]] end]
 } -result {{t90_max_us = 1.2000} {t90_max_us = 1.2000}}
 
 test startup-4.2 {a run without a settled amplitude prints its bound and no amplitude} -body {
-    errvo::startup::report [dict create c7_v0 {gm_db -1.5 steps 300000 t90 3e-6 bound 1}]
-} -result {{gm_c7_v0_db = -1.500} {steps_c7_v0 = 300000} {t90_c7_v0_us = 3.0000} {t90_max_us = 3.0000}}
+    errvo::startup::report [dict create c7_v0 {gm_db -1.5 steps 50000 stop 0.5e-6 t90 3e-6 bound 1}]
+} -result {{gm_c7_v0_db = -1.500} {stop_c7_v0_us = 0.50} {steps_c7_v0 = 50000} {t90_c7_v0_us = 3.0000} {t90_max_us = 3.0000}}
 
 test startup-5.1 {the supply source steps from 0 to vdd and every other card stays} -body {
     set testbench [errvo::testbench::parse [file join $cases tb_small.spice] osc2g4 {vdd vss b0 b1 b2 vtune out outb}]
@@ -261,18 +346,60 @@ proc ideal {} {
 test startup-7.1 {the bench on the ideal cell runs codes 7 and 6 at vtune 1.2 V, the most loaded} -constraints ngspice -body {
     lassign [ideal] code output errors
     set found [figures $output]
-    list $code [lsort [dict keys $found]] $errors \
+    list $code [lsort [dict keys $found]] [lindex [split $errors \n] 0] \
         [expr {[dict get $found gm_c7_v1_db] < [dict get $found gm_c6_v1_db]}] \
         [expr {[dict get $found settled_c7_v1_mv] < [dict get $found settled_c6_v1_mv]}]
-} -result {0 {gm_c6_v1_db gm_c7_v1_db settled_c6_v1_mv settled_c7_v1_mv steps_c6_v1 steps_c7_v1 t90_c6_v1_us t90_c7_v1_us t90_max_us} {errvo: start-up runs c7_v1, c6_v1, of least open-loop gain margin
-} 1 1}
+} -result {0 {gm_c6_v1_db gm_c7_v1_db settled_c6_v1_mv settled_c7_v1_mv steps_c6_v1 steps_c7_v1 stop_c6_v1_us stop_c7_v1_us t90_c6_v1_us t90_c7_v1_us t90_max_us} {errvo: start-up runs c7_v1, c6_v1, of least open-loop gain margin} 1 1}
+
+# The ideal cell's bias charges with 100 ns, so at 0.5 us it still rises by about
+# 1.2 V / 100 ns * exp(-4.6) * 42 ns = 5 mV between the halves of the last 200 cycles.
+test startup-7.4 {a bias still moving at the early stop makes the bench run on to 3 us} -constraints ngspice -body {
+    lassign [ideal] code output errors
+    set found [figures $output]
+    list [dict get $found stop_c7_v1_us] [expr {[dict get $found steps_c7_v1] >= 300000}] \
+        [regexp -all {has a bias that moves by [4-6]\.\d\d mV between the halves of its last 200 cycles at the early stop; it runs again to 3.0 us} $errors]
+} -result {3.00 1 2}
+
+# With RR at 10 kOhm the bias settles with 10 ns. The early deck run again to 3 us in
+# steps of the same length must give the same t90.
+test startup-7.5 {a run that holds stops at 0.5 us with the t90 of the same run to 3 us} -constraints ngspice -body {
+    set in [open [file join $cases startup_ideal.spice] r]
+    set text [read $in]
+    close $in
+    if {![regsub {RR vdd pbias 100k} $text {RR vdd pbias 10k} text]} {
+        error "the ideal cell's reference has changed"
+    }
+    write [file join $scratch fast.spice] $text
+    lassign [bench fast [file join $scratch fast.spice]] code output errors
+    set found [figures $output]
+    set run [file join $scratch fast run start_c7_v1]
+    set long [file join $scratch long]
+    file mkdir $long
+    file copy [file join $run .spiceinit] $long
+    set in [open [file join $run deck.sp] r]
+    set deck [read $in]
+    close $in
+    if {![regexp -line {^\.tran (\S+) (\S+) 0 \1$} $deck line step stop] || $stop != 0.5e-6} {
+        error "the early deck has no transient to 0.5 us"
+    }
+    set deck [string map [list $line ".tran $step 3e-6 0 $step"] $deck]
+    write [file join $long deck.sp] $deck
+    exec env -C $long SPICE_USERINIT_DIR=$long ngspice -b deck.sp > [file join $long run.log] 2>@1
+    lassign [errvo::startup::waveform $long 2] time voltage
+    set settled [errvo::tune::Measure c7_v1 [file join $scratch fast run settle_c7_v1]]
+    set again [errvo::startup::t90 $time $voltage [dict get $settled swing] [expr {1.0 / [dict get $settled frequency]}]]
+    set early [dict get $found t90_c7_v1_us]
+    list $code [dict get $found stop_c7_v1_us] [expr {[dict get $found steps_c7_v1] >= 50000}] [expr {[llength $time] > 300000}] \
+        [regexp -all {holds [0-9.]+ % of its settled amplitude over its last 200 cycles} $errors] \
+        [expr {[format %.4f [expr {[dict get $again t90] * 1e6}]] eq $early && $early > 0.01}]
+} -result {0 0.50 1 1 2 1}
 
 # The same start-up deck run again, with ngspice's own meas in place of wrdata: the
 # first time out rises through its settled mean plus 90 % of its settled swing, both
 # read over the run's last 100 ns. 1 % tells a level of 87 % from one of 90 %.
 test startup-7.2 {t90 agrees within 1 % with ngspice's own reading of the same transient} -constraints ngspice -body {
     ideal
-    set run [file join $scratch ideal run start_c7_v1]
+    set run [file join $scratch ideal run longer_c7_v1]
     set second [file join $scratch second]
     file mkdir $second
     file copy [file join $run .spiceinit] $second

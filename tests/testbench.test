@@ -4,7 +4,7 @@ set cases [file join [file dirname [file normalize [info script]]] cases]
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require errvo::testbench
 
-configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-testbench-[pid]]
+configure {*}$argv -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-testbench-[pid]]
 file mkdir [temporaryDirectory]
 
 set ports {vdd vss b0 b1 b2 vtune out outb}

@@ -88,7 +88,7 @@ test tune-1.2 {an unknown subcommand fails with usage} -body {
     errvo nosuch
 } -match glob -result {2 {usage: errvo size *
        errvo bench tune \[--ikick AMPERES\]
-       errvo bench openloop
+       errvo bench openloop \[--gain-only\]
 *       errvo openloop *}}
 
 test tune-1.3 {an unknown bench fails with usage} -body {

@@ -3,7 +3,7 @@ namespace import tcltest::*
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require errvo::wrdata
 
-configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-wrdata-[pid]]
+configure {*}$argv -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] errvo-wrdata-[pid]]
 file mkdir [temporaryDirectory]
 
 set good " 0.00000000e+00  1.20000000e+00  0.00000000e+00 -2.00000000e-04 \n\

@@ -647,7 +647,7 @@ proc errvo::openloop::Stopped {wide message} {
 # Ps and the Leeson estimate, then gm_min_db, the least gain margin, and
 # leeson_max_dbc, the highest estimate. A run that cannot oscillate has only its gain
 # margin and its Leeson figure, and a run without a carrier has no F, fc or Ps.
-proc errvo::openloop::report {results} {
+proc errvo::openloop::report {results {leeson 1}} {
     set lines {}
     set margins {}
     set estimates {}
@@ -656,10 +656,14 @@ proc errvo::openloop::report {results} {
             set name c${code}_v$end
             set found [dict get $results $name]
             lappend margins [dict get $found gm_db]
-            lappend estimates [dict get $found leeson_dbc]
             lappend lines [errvo::bench::figure gm_${name}_db [dict get $found gm_db] %.3f]
+            if {$leeson} {
+                lappend estimates [dict get $found leeson_dbc]
+            }
             if {[dict get $found state] ne "ok"} {
-                lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
+                if {$leeson} {
+                    lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
+                }
                 continue
             }
             lappend lines [errvo::bench::figure f0_${name}_mhz [expr {[dict get $found f0] / 1e6}] %.3f]
@@ -678,11 +682,15 @@ proc errvo::openloop::report {results} {
                     [errvo::bench::figure fc_${name}_mhz [expr {[dict get $found fc] / 1e6}] %.4f] \
                     [errvo::bench::figure ps_${name}_dbm [expr {10 * log10([dict get $found ps] / 1e-3)}] %.3f]
             }
-            lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
+            if {$leeson} {
+                lappend lines [errvo::bench::figure leeson_${name}_dbc [dict get $found leeson_dbc] %.3f]
+            }
         }
     }
-    lappend lines [errvo::bench::figure gm_min_db [tcl::mathfunc::min {*}$margins] %.3f] \
-        [errvo::bench::figure leeson_max_dbc [tcl::mathfunc::max {*}$estimates] %.3f]
+    lappend lines [errvo::bench::figure gm_min_db [tcl::mathfunc::min {*}$margins] %.3f]
+    if {$leeson} {
+        lappend lines [errvo::bench::figure leeson_max_dbc [tcl::mathfunc::max {*}$estimates] %.3f]
+    }
     return $lines
 }
 
@@ -794,11 +802,14 @@ proc errvo::openloop::Levels {code vtune} {
 }
 
 # The openloop bench under signoff: every code at both tune ends.
+# With --gain-only the bench runs the sweeps alone and prints the gain figures, without
+# the Leeson inputs, for a fault that the gain margin row catches.
 proc errvo::openloop::main {root arguments} {
     variable settings
-    if {[llength $arguments]} {
-        error "usage: errvo bench openloop"
+    if {$arguments ni {{} --gain-only}} {
+        error "usage: errvo bench openloop \[--gain-only\]"
     }
+    set leeson [expr {$arguments eq ""}]
     set signoff [errvo::bench::signoff openloop [dict get $settings hint]]
     set jobs [errvo::bench::jobs]
     set circuit [errvo::bench::circuit [dict get $signoff header] [dict get $signoff netlist] [dict get $settings cell]]
@@ -814,14 +825,16 @@ proc errvo::openloop::main {root arguments} {
     }
     set title "open loop of osc2g4"
     set results [Run [dict get $signoff dir] $circuit $testbench $cases $jobs $title]
-    set results [Leeson [dict get $signoff dir] $circuit $testbench $results $runs $jobs $title]
+    if {$leeson} {
+        set results [Leeson [dict get $signoff dir] $circuit $testbench $results $runs $jobs $title]
+    }
     dict for {name result} $results {
         if {[dict get $result state] ne "ok"} {
-            puts stderr [format "errvo: run %s cannot oscillate: %s; its gain margin is printed as %.3f dB and its Leeson figure as 0 dBc/Hz" \
-                $name [dict get $result message] [dict get $result gm_db]]
+            puts stderr [format "errvo: run %s cannot oscillate: %s; its gain margin is printed as %.3f dB%s" \
+                $name [dict get $result message] [dict get $result gm_db] [expr {$leeson ? " and its Leeson figure as 0 dBc/Hz" : ""}]]
         } elseif {[dict get $result gm_db] <= 0} {
-            puts stderr [format "errvo: run %s has no carrier: its gain is %.3f dB at the phase zero; its Leeson figure is printed as 0 dBc/Hz" \
-                $name [dict get $result gm_db]]
+            puts stderr [format "errvo: run %s has no carrier: its gain is %.3f dB at the phase zero%s" \
+                $name [dict get $result gm_db] [expr {$leeson ? "; its Leeson figure is printed as 0 dBc/Hz" : ""}]]
         } elseif {[dict exists $result leeson_message]} {
             puts stderr "errvo: run $name has [dict get $result leeson_message]; its Leeson figure is printed as 0 dBc/Hz"
         }
@@ -829,7 +842,7 @@ proc errvo::openloop::main {root arguments} {
             puts stderr "errvo: run $name: [dict get $result s21_message]"
         }
     }
-    puts [join [report $results] \n]
+    puts [join [report $results $leeson] \n]
 }
 
 # errvo openloop: one code and tune voltage at a corner, for the designer.

@@ -4,12 +4,14 @@ apply {{dir} {
         errvo::complex complex.tcl
         errvo::config config.tcl
         errvo::coverage coverage.tcl
+        errvo::fault fault.tcl
         errvo::leeson leeson.tcl
         errvo::loop loop.tcl
         errvo::netlist netlist.tcl
         errvo::ngspice ngspice.tcl
         errvo::ninestep ninestep.tcl
         errvo::openloop openloop.tcl
+        errvo::rows rows.tcl
         errvo::sparam sparam.tcl
         errvo::startup startup.tcl
         errvo::sweep sweep.tcl

@@ -1,0 +1,182 @@
+package require Tcl 8.6
+package require errvo::config
+package require errvo::rows
+package provide errvo::fault 0.1
+
+namespace eval errvo::fault {
+    namespace export main faults corners planted
+
+    # The gain margin row needs the openloop bench's sweeps alone, so its command leaves
+    # out the Leeson inputs, which take nine tenths of the bench's time.
+    variable settings {
+        limits signoff/osc2g4.limits.toml
+        configuration signoff/osc2g4.toml
+        faults tests/faults/corners.toml
+        netlist build/extract/osc2g4.spice
+        folder build/fault
+        options {gain_margin --gain-only}
+        says "the row misses"
+    }
+    variable usage "usage: errvo fault ROW \[--netlist FILE\] \[--faults FILE\] \[--dir FOLDER\]"
+}
+
+# errvo fault ROW: the row's bench on the tree's extracted netlist at every corner of the
+# row, until the row misses, first at the corners that the faults file names for the
+# fault whose patch is applied to the tree. Gives 1 where the row misses and 0 where it
+# holds at every corner; a bench that fails or prints no figure is an error.
+proc errvo::fault::main {root arguments} {
+    variable settings
+    variable usage
+    set arguments [lassign $arguments row]
+    if {$row eq "" || [string match -* $row] || [llength $arguments] % 2} {
+        error $usage
+    }
+    set options [dict create --netlist [file join $root [dict get $settings netlist]] \
+        --faults [file join $root [dict get $settings faults]] --dir [file join $root [dict get $settings folder] $row]]
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error $usage
+        }
+        dict set options $option $value
+    }
+    dict with options {}
+
+    set limits [errvo::config::load [file join $root [dict get $settings limits]]]
+    errvo::config::kit [dict get $limits kit]
+    set spec {}
+    foreach entry [dict get $limits spec] {
+        if {[dict get $entry name] eq $row} {
+            set spec $entry
+        }
+    }
+    if {$spec eq ""} {
+        error "the limits file has no row $row"
+    }
+    if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench figure]} {
+        error "row $row has the figure '[dict get $spec figure]', not BENCH.NAME"
+    }
+    set bounds [errvo::rows::bounds $spec]
+    set all [lmap entry [dict get $limits corner] {dict get $entry name}]
+    set own [expr {[dict exists $spec corners] ? [dict get $spec corners] : $all}]
+
+    # the named corners of the fault that is planted, if one is
+    set faults [faults [file join $root [dict get $settings configuration]]]
+    set named [corners ${--faults} $faults $row $own]
+    set planted [planted $root [dict filter $faults script {name fault} {expr {[dict get $fault row] eq $row}}]]
+    if {$planted eq ""} {
+        puts "$row: no fault of the row is planted in this tree"
+        set first {}
+    } else {
+        set first [dict get $named $planted]
+        puts "$row: fault $planted is planted in this tree; its corners [join $first {, }] come first"
+    }
+    set order [concat $first [lmap corner $own {expr {$corner in $first ? [continue] : $corner}}]]
+    if {![file exists ${--netlist}]} {
+        error "the extracted netlist ${--netlist} is missing"
+    }
+    set extra [expr {[dict exists $settings options $row] ? [dict get $settings options $row] : {}}]
+
+    file delete -force ${--dir}
+    file mkdir ${--dir}
+    foreach corner $order {
+        set output [file join ${--dir} $bench.$corner.txt]
+        set errors [file join ${--dir} $bench.$corner.err]
+        set command [list [info nameofexecutable] [file join $root bin errvo] bench $bench --corner $corner \
+            --netlist ${--netlist} --dir [file join ${--dir} $corner] {*}$extra]
+        if {[catch {exec {*}$command > $output 2> $errors}]} {
+            set in [open $errors r]
+            set text [string trim [read $in]]
+            close $in
+            error "the $bench bench failed at $corner: [lindex [split $text \n] end]"
+        }
+        set printed [errvo::rows::figures $output]
+        if {![dict exists $printed $figure]} {
+            error "the $bench bench printed no $figure at $corner"
+        }
+        foreach value [dict get $printed $figure] {
+            puts [format "%s at %s: %s = %s, %s" $row $corner $figure $value [errvo::rows::limit $bounds]]
+            if {[errvo::rows::margin $bounds $value] < 0} {
+                puts "$row: [dict get $settings says] at $corner"
+                return 1
+            }
+        }
+    }
+    puts "$row holds at every corner: [join $order {, }]"
+    return 0
+}
+
+# The faults of the signoff configuration whose command is errvo fault, as a dict of
+# name and a dict of row and patch.
+proc errvo::fault::faults {file} {
+    set configuration [errvo::config::load $file]
+    set result {}
+    foreach entry [expr {[dict exists $configuration fault] ? [dict get $configuration fault] : {}}] {
+        if {![dict exists $entry command] || ![regexp {^tclsh bin/errvo fault (\S+)$} [dict get $entry command] -> row]} {
+            continue
+        }
+        foreach key {name patch} {
+            if {![dict exists $entry $key]} {
+                error "a fault of [file tail $file] with the command '[dict get $entry command]' gives no $key"
+            }
+        }
+        dict set result [dict get $entry name] [dict create row $row patch [dict get $entry patch]]
+    }
+    return $result
+}
+
+# The corners that the faults file names for each fault of a row, as a dict of fault
+# name and corners. Every fault of the row needs its corners, each one of the row's
+# own, and the file names no fault that the configuration lacks.
+proc errvo::fault::corners {file faults row own} {
+    set entries [errvo::config::load $file]
+    set named {}
+    foreach entry [expr {[dict exists $entries fault] ? [dict get $entries fault] : {}}] {
+        foreach key {name corners} {
+            if {![dict exists $entry $key]} {
+                error "a fault of [file tail $file] gives no $key"
+            }
+        }
+        set name [dict get $entry name]
+        if {![dict exists $faults $name]} {
+            error "[file tail $file] names the fault $name, which runs no errvo fault command in the signoff configuration"
+        }
+        if {[dict get $faults $name row] ne $row} {
+            continue
+        }
+        if {![llength [dict get $entry corners]]} {
+            error "fault $name names no corners in [file tail $file]"
+        }
+        foreach corner [dict get $entry corners] {
+            if {$corner ni $own} {
+                error "fault $name names the corner $corner, which is not one of row $row's"
+            }
+        }
+        dict set named $name [dict get $entry corners]
+    }
+    dict for {name fault} $faults {
+        if {[dict get $fault row] eq $row && ![dict exists $named $name]} {
+            error "fault $name names no corners in [file tail $file]"
+        }
+    }
+    return $named
+}
+
+# The one fault whose patch is applied to the tree at root, or none. Only the order of
+# the corners follows from it, so a tree in which no patch is found runs them all.
+proc errvo::fault::planted {root faults} {
+    set found {}
+    dict for {name fault} $faults {
+        set patch [file join $root [dict get $fault patch]]
+        if {![file exists $patch]} {
+            error "the patch [dict get $fault patch] of fault $name is missing"
+        }
+        # --force takes the patch as it is written, never as reversed
+        if {![catch {exec patch -p1 -R --dry-run --force --fuzz=0 --silent -d $root -i $patch}]} {
+            lappend found $name
+        }
+    }
+    if {[llength $found] > 1} {
+        error "the patches of faults [join $found { and }] are all applied to the tree"
+    }
+    return [lindex $found 0]
+}
