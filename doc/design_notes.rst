@@ -352,8 +352,9 @@ gain margin and a Leeson figure of 0 dBc/Hz.
 
 signoff's pex refuses the project's extracted netlist (see Extraction), so signoff
 gets no value for any row. The figures below come from the same benches run outside
-signoff by ``make extracted`` on build/extract/osc2g4.spice. Every corner meets the
-current, coverage, gain margin, swing and leeson rows.
+signoff by ``make extracted`` on build/extract/osc2g4.spice, whose ``errvo rows`` holds
+each row in CI to the worst of its seven corners. Every corner meets the current,
+coverage, gain margin, swing and leeson rows.
 
 =========  ==========  ============  ==========  ===========  ==============  ==============
 corner     idd_max_ua  cover_margin  gm_min_db   swing_min    swing at outb   leeson_max_dbc
@@ -437,17 +438,27 @@ the bias and the reference start from zero. The bank code and vtune stand at the
 levels from time 0. The bench first reads the open-loop gain margin of every code and
 tune end as the openloop bench does (32 .sp runs) and takes the two codes of least
 margin, each at its tune end of less margin. For each it runs the tune bench's kicked
-transient for the settled amplitude and frequency, and a start-up transient of 3 us in
-steps of at most 10 ps, 300,023 steps in all.
+transient for the settled amplitude and frequency, and a start-up transient of 0.5 us in
+steps of at most 10 ps, about 50,000 steps.
+
+t90 is read on that run where it has reached the state in which the tune run settles,
+over its last 200 cycles of the settled carrier. Every window of the envelope there must
+stay at or above 90 % of the settled amplitude, the mean of the envelope over the second
+half of those cycles must lie within 3 % of the settled amplitude, the means of the two
+halves within 0.5 % of it of each other, and the means of pbias over the two halves
+within 0.5 mV of each other. A run that has only passed 90 % on its way, or whose swing
+or bias still moves, is run again from the supply step to 3 us, 300,023 steps, and t90
+is read there. The bias carries a ripple of some 4 mV at the carrier, which the means
+over whole halves take out. A run whose tune run does not oscillate has no settled
+amplitude, and its t90 is printed as 3 us, a lower bound, without the longer run.
 
 The envelope is half the difference of the greatest and least sample over windows of
 1.5 periods of the settled carrier, one window every half period. t90 is the time after
 which the envelope stays at or above 90 % of the tune run's settled amplitude,
 interpolated between the last window below that level and the next. A ring that the
-supply step starts and that dies away therefore does not count. A run whose last
-window lies below the level prints 3 us as a lower bound, so the row fails by a figure,
-and a run whose tune run does not oscillate has no settled amplitude and prints the
-same bound.
+supply step starts and that dies away therefore does not count. A run to 3 us whose
+last window lies below the level prints 3 us as a lower bound, so the row fails by a
+figure.
 
 The start waits for the reference. At the step CB holds pbias near vdd, so MP carries
 almost no current. pbias then falls through RR towards its settled 0.60 V, and the
@@ -477,10 +488,19 @@ ff_cold    c6_v0      0.1176      c7_v0      0.1176      6.42 dB
 ff_hot     c7_v0      0.1292      c6_v0      0.1295      4.54 dB
 =========  =========  ==========  =========  ==========  ===========
 
+The bench before the early stop ran every code to 3 us. Both versions were run once on
+the extracted netlist of this design at the seven corners, one simulation at a time, the
+earlier one from the tree of commit a3a5f12 and the early stop from the tree of commit
+d6cb3c7. Every run of the early stop held the settled state at 0.5 us, with its envelope
+at 99.0 to 99.8 % of the settled amplitude and pbias moving by 0.06 mV or less, and
+every t90 equalled the 3 us run's to the fourth decimal, the values of the table above.
+The bench took 54 to 63 s of one core a corner, where the 3 us runs had taken about
+150 s.
+
 The bench runs each code at one tune end only. A first version of the bench ran both
 tune ends, at tt and ss_hot on the extracted netlist, and in each of the four pairs the
 end of greater margin, vtune 1.2 V, reached 90 % sooner, by 0.6 to 8.7 ns. A second
-300k-step run a code would add about 15 minutes to a CI run on two cores (see Timing).
+start-up run a code would double the bench's transients.
 
 Corners outside the specification
 ---------------------------------
@@ -1037,6 +1057,41 @@ area cannot be built. The kit's PCell draws the TopMetal1 plate of a 4 by 2 um
 capacitor narrower than TopMetal1 may be, and the layout refuses it. signoff cannot show
 the catch while pex gives no row a value, so the [[fault]] entry stands in
 signoff/pending.
+
+The faults' command
+~~~~~~~~~~~~~~~~~~~
+
+While no row gets a value under signoff, none of the three faults above can turn one,
+and their entries with ``fails = "spec:ROW"`` stand in signoff/pending. Each has a twin
+entry with the same patch and build whose command is ``tclsh bin/errvo fault ROW``,
+one command a row, so that signoff, which runs each distinct command once on a clean
+copy of the tree, makes one clean run a row. There the command must exit zero, and on
+each patched copy it must exit non-zero and print that the row misses.
+
+The command finds the planted fault by a reverse dry run of each patch of its row. On a
+patched copy it runs the row's bench on the copy's own extracted netlist at the corners
+that tests/faults/corners.toml names for that fault, then at the row's other corners,
+one at a time, until the row misses. On the clean copy it runs only the corners named
+for the row's faults, since each patched copy is looked at there first, and ``make
+extracted`` holds the row at every corner in the same CI run. A miss on a patched copy
+at a corner that no fault of the row names is therefore an error and no catch, and asks
+for that corner to be named. So is a bench that fails or prints no figure, and a patch
+that is neither applied nor applies. The gain margin row's command runs the openloop
+bench with ``--gain-only``, its sweeps without the Leeson inputs.
+
+In the ``signoff run`` of the faults group in the clean-clone CI run of commit d6cb3c7,
+whose clean runs still took every corner, the three clean runs held their rows at every
+corner, and each patched copy missed its row at the first corner that it ran.
+
+==================================  =============  =======  ======================
+entry                               row            corner   figure
+==================================  =============  =======  ======================
+quarter_width_command               gain_margin    ss_hot   gm_min_db 0.872 dB
+quarter_width_coverage_command      coverage       ff_hot   cover_margin -56.95 MHz
+half_spiral_q_command               leeson         tt       leeson_max 0 dBc/Hz
+half_spiral_q_gain_margin_command   gain_margin    ss_hot   gm_min_db -9.736 dB
+half_bank_cap_command               coverage       tt       cover_margin -20.30 MHz
+==================================  =============  =======  ======================
 
 The first cut
 -------------

@@ -365,3 +365,152 @@ as that document reports them, and are not repeated in this repository. The colu
      - Only crossings where |G| exceeds 0 dB are counted.
      - tests/loop.test: loop-3.6 (a rising crossing below 0 dB is not counted),
        loop-3.7 (one above 0 dB still counts) and loop-3.8.
+
+Round 3: the stand-ins and the budget
+-------------------------------------
+
+These findings come from the design review of the architecture, round 3, which covered
+the stand-ins that CI runs while signoff's pex refuses the extracted netlist, and the
+budget. Its failing cases are worked in that document from the plan and signoff's help,
+and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.1
+     - The budget did not add up.
+     - With the accept bench, 30 samples, the faults, pnoise and the mixer added to the
+       recorded run of 2854 s, CI came to about 50 minutes on two cores.
+     - serious
+     - The startup bench stops at 0.5 us where the run has reached the tune run's
+       settled state, and runs to 3 us only where it has not. Each step of .ci/run has
+       its row in the design notes, Timing.
+     - tests/startup.test, startup-9.1 to 9.7 (the settled state on made-up runs, each
+       limit from either side), startup-7.4 (a bias still moving makes the bench run
+       on) and startup-7.5 (a run that holds gives the t90 of the same deck run to
+       3 us). The design notes, Start-up, give the t90 of both versions of the bench at
+       the seven corners.
+   * - R3.2
+     - The day pex passes had no hand-over.
+     - signoff's spec group and the stand-in would both run every bench, and every
+       'tool:' row would fail with nothing under it.
+     - serious
+     - ``errvo rows --stand-in`` reads report.json's pex verdict, and ``make
+       extracted`` runs the benches only where pex did not pass. ``errvo rows`` then
+       says why the stand-in did not run and which pending rows must go.
+     - tests/rows.test, rows-4.1 to 4.3.
+   * - R3.3
+     - A row listed as not built never gated once met.
+     - The accept bench lands and meets both rows, pending still says "not built", and
+       a later change takes f0_err_pct to 2.4 % at ff_cold with CI green.
+     - serious
+     - ``errvo rows`` fails on a row that pending lists as not built or unmet once it
+       meets at every corner.
+     - tests/rows.test, rows-3.1 (the accept rows missing, met everywhere, missing at
+       one corner and missed at one) and rows-3.3 (a stretch row).
+   * - R3.4
+     - A separate ``make faults`` repeated signoff's faults group.
+     - A listed miss failed CI, a patch that no longer applied read as a catch, and
+       every copy was built twice.
+     - serious
+     - Each spec fault has a second [[fault]] entry whose command, ``errvo fault ROW``,
+       runs the row's bench on the copy's own extracted netlist. signoff runs it on a
+       clean copy and on the patched one.
+     - ``signoff run``'s faults group, where the five command entries catch their
+       faults. tests/fault.test, fault-command-1 to 7.
+   * - R3.5
+     - Minor findings: a fault caught only at another corner, the main tree's bench on
+       a copy, vtune_short's build, the stand-in's corners, test files side by side,
+       and times that no file recorded.
+     - Worked in the review document.
+     - minor
+     - ``errvo fault`` runs the row's other corners where the fault's own hold, from
+       the copy's root. ``errvo rows`` reads each row's own corners and refuses a
+       sampled row. tests/all.tcl gives each test file a TMPDIR of its own. vtune_short
+       comes with the acceptance work.
+     - tests/fault.test, fault-command-7 (caught at the other corner) and
+       fault-command-3 (the copy's own tree). tests/rows.test, rows-3.5.
+       signoff/pending, errvo:fault:vtune_short.
+
+Review of the stand-in change
+-----------------------------
+
+A reviewer with no part in the change read the requirements of the stand-in issue, the
+plan's sections 4, 9 and 10 with round 3, signoff's help and the code, and worked cases
+by reading. It ran nothing. It found three serious faults and three minor ones, and
+eight cases held, among them a bench that crashes at a fault's first corner, a catch
+printed with exit zero, a pending key that matches two rows, and a bias that settles
+with 200 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S4.1
+     - The command faults' clean runs hold most of the faults' time.
+     - signoff runs each distinct command once on its clean copy, at all seven corners.
+       The reviewer's estimate came to 1356 s of one core for the faults and at least
+       1259 s on two cores for the faults and the stand-in, over the 1200 s of the plan.
+     - serious
+     - One command a row, so that the two coverage faults and the two gain margin
+       faults share their clean run, and the gain margin row's command runs the
+       openloop bench's sweeps alone (``--gain-only``). The reviewer's fix, reusing the
+       stand-in's figures on the clean copy, was not taken: the clean run is the
+       command's own showing that the row holds without the fault.
+     - The design notes, Timing.
+   * - S4.2
+     - A start-up that passes 90 % before 0.5 us and dips after it would be read early.
+     - An envelope at 95 % from 0.2 us that falls to 80 % at 0.8 us and recovers: the
+       early read gives 0.2 us, the 3 us run at least 0.8 us.
+     - serious
+     - The early run must have reached the tune run's settled state: its envelope
+       within 3 % of the settled amplitude and moving by less than 0.5 % of it between
+       the halves of its last 200 cycles, besides the bias. The reviewer's check of
+       pbias against the tune run's was not taken, because the tune run's pbias still
+       moves during its 50 ns.
+     - tests/startup.test, startup-9.5 (a swing still falling at 0.5 us that dips
+       under 90 % after it), 9.6 and 9.7.
+   * - S4.3
+     - A fault of the row without its corners went unnoticed.
+     - A new command fault whose entry in the faults file is missing or misspelt took
+       the other faults' corners.
+     - serious
+     - ``errvo fault`` reads the command faults of the signoff configuration, and each
+       of the row's needs its corners, by name, in tests/faults/corners.toml. A name
+       there that no command fault has fails too.
+     - tests/fault.test, fault-command-4 and 6.
+   * - S4.4
+     - A fault ran the corners named for the other fault of its row first.
+     - half_bank_cap ran ff_hot, named for quarter_width_coverage, before its own tt.
+     - minor
+     - ``errvo fault`` finds the planted fault by a reverse dry run of each patch of the
+       row and runs its corners first.
+     - tests/fault.test, fault-command-1 and 3.
+   * - S4.5
+     - A stretch row whose bench printed nothing passed.
+     - Once trnoise_pn leaves pending, an empty pnoise output read "no figure" and
+       exit zero.
+     - minor
+     - A missing figure fails a stretch row too, unless pending lists the row.
+     - tests/rows.test, rows-3.3.
+   * - S4.6
+     - The day pex passes, the command entries and their fault rows stay.
+     - The command entries would repeat the spec group, and the fault rows that say
+       "survives" would have nothing under them.
+     - minor
+     - ``errvo rows`` names the command entries and their fault rows among what that
+       landing removes.
+     - tests/rows.test, rows-4.1.

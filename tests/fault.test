@@ -221,10 +221,10 @@ test fault-half_bank_cap-2 {bank unit 1's capacitor falls to 50.3 % of its value
 } -result {1 1 0.503 1}
 
 # The faults' command: a tree of its own with the ideal cell as its extracted netlist,
-# two corners, a swing row and a row whose figure no bench prints, and two faults of the
-# swing row. weak.patch cuts the cell's negative conductance from 0.7 to 0.3 mS, under
-# the coil's least loss, so that the cell does not oscillate; nothing.patch changes a
-# comment.
+# three corners, a swing row and a row whose figure no bench prints, and three faults of
+# the swing row. weak.patch cuts the cell's negative conductance from 0.7 to 0.3 mS, under
+# the least loss across the coil, 0.40 mS, so that the cell does not oscillate. hot.patch
+# does so at 85 C alone, and nothing.patch changes a comment.
 proc command_tree {name {corners {}}} {
     set tree [file join $::scratch $name]
     file mkdir [file join $tree bin] [file join $tree signoff] [file join $tree spice] [file join $tree tests faults] \
@@ -235,20 +235,20 @@ proc command_tree {name {corners {}}} {
     file copy [file join $::root tests cases tb_small.spice] [file join $tree build netlist tb_osc2g4.spice]
     file copy [file join $::root tests cases cells_ideal.spice] [file join $tree build extract osc2g4.spice]
     set limits {kit = "ihp-sg13g2"}
-    foreach {corner process temp} {tt tt 27 ss_hot ss 85} {
+    foreach {corner process temp} {tt tt 27 ss_hot ss 85 ff_cold ff -20} {
         append limits "\n\n\[\[corner\]\]\nname = \"$corner\"\nprocess = \"$process\"\nvdd = 1.2\ntemp = $temp"
     }
     append limits "\n\n\[\[spec\]\]\nname = \"swing\"\nfigure = \"tune.swing_min_mv\"\nmin = 200"
     append limits "\n\n\[\[spec\]\]\nname = \"unprinted\"\nfigure = \"tune.unprinted_mv\"\nmin = 0\n"
     write_text [file join $tree signoff osc2g4.limits.toml] $limits
     set configuration "include = \"signoff/osc2g4.limits.toml\"\n\n\[spice\]\ninclude = \[\"spice/spiral.lib\"\]\n"
-    foreach {fault patch row} {weak_command weak swing nothing_command nothing swing unprinted_command nothing unprinted} {
+    foreach {fault patch row} {weak_command weak swing nothing_command nothing swing hot_command hot swing unprinted_command nothing unprinted} {
         append configuration "\n\[\[fault\]\]\nname = \"$fault\"\npatch = \"tests/faults/$patch.patch\"\nbuild = \"true\"\n"
         append configuration "command = \"tclsh bin/errvo fault $row\"\nsays = \"$row: the row misses\"\n"
     }
     write_text [file join $tree signoff osc2g4.toml] $configuration
     if {$corners eq ""} {
-        set corners {weak_command ss_hot nothing_command tt unprinted_command tt}
+        set corners {weak_command ss_hot nothing_command tt hot_command tt unprinted_command tt}
     }
     set text ""
     foreach {fault named} $corners {
@@ -262,6 +262,14 @@ proc command_tree {name {corners {}}} {
         {@@ -10 +10 @@}
         {-B1 out outb I = -0.7m*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
         {+B1 out outb I = -0.3m*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
+    } \n]\n
+    write_text [file join $tree tests faults hot.patch] [join {
+        {deliberate test bug: the ideal cell's negative conductance falls by 1 % a kelvin from 27 C, to 0.29 mS at 85 C}
+        {--- a/build/extract/osc2g4.spice}
+        {+++ b/build/extract/osc2g4.spice}
+        {@@ -10 +10 @@}
+        {-B1 out outb I = -0.7m*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
+        {+B1 out outb I = -0.7m*(1 - 0.01*(temper - 27))*(v(out)-v(outb)) + 2m*(v(out)-v(outb))*(v(out)-v(outb))*(v(out)-v(outb))}
     } \n]\n
     write_text [file join $tree tests faults nothing.patch] [join {
         {deliberate test bug: a comment of the ideal cell changed, which leaves the circuit as it is}
@@ -299,14 +307,14 @@ test fault-command-1 {the planted fault is found by its patch, and a tree with n
     plant $tree weak
     list $none [errvo::fault::planted $tree $swing] [dict keys $swing] \
         [errvo::fault::corners [file join $tree tests faults corners.toml] $faults swing {tt ss_hot}]
-} -result {{} weak_command {weak_command nothing_command} {weak_command ss_hot nothing_command tt}}
+} -result {{} weak_command {weak_command nothing_command hot_command} {weak_command ss_hot nothing_command tt hot_command tt}}
 
-test fault-command-2 {on a tree whose patch changes nothing the row holds at both corners, exit zero, no catch} -constraints ngspice -body {
+test fault-command-2 {on a tree whose patch changes nothing the row holds at every corner, exit zero, no catch} -constraints ngspice -body {
     set tree [command_tree nothing]
     plant $tree nothing
     lassign [fault_command $tree swing] code output
     list $code [regexp {swing: the row misses} $output] [lindex [split $output \n] 0] [lindex [split $output \n] end]
-} -result {0 0 {swing: fault nothing_command is planted in this tree; its corners tt come first} {swing holds at every corner: tt, ss_hot}}
+} -result {0 0 {swing: fault nothing_command is planted in this tree; its corners tt come first} {swing holds at tt, ss_hot, ff_cold}}
 
 test fault-command-3 {on a tree with the weak cell the row misses at the fault's own corner first, exit one} -constraints ngspice -body {
     set tree [command_tree weak]
@@ -316,8 +324,61 @@ test fault-command-3 {on a tree with the weak cell the row misses at the fault's
         [file exists [file join $tree build fault swing tt]]
 } -result {1 {swing: the row misses at ss_hot} 1 0}
 
+test fault-command-7 {a fault that holds at its own corner is caught at the row's other corner} -constraints ngspice -body {
+    set tree [command_tree hot]
+    plant $tree hot
+    lassign [fault_command $tree swing] code output
+    list $code [lindex [split $output \n] 0] [lindex [split $output \n] end] [regexp {swing at tt: swing_min_mv = 2\d\d\.\d+} $output]
+} -result {1 {swing: fault hot_command is planted in this tree; its corners tt come first} {swing: the row misses at ss_hot} 1}
+
+test fault-command-8 {on a tree with no fault planted the row is held at the corners named for its faults alone} -constraints ngspice -body {
+    set tree [command_tree clean]
+    lassign [fault_command $tree swing] code output
+    list $code [lindex [split $output \n] end] [file exists [file join $tree build fault swing ff_cold]]
+} -result {0 {swing holds at ss_hot, tt} 0}
+
+test fault-command-9 {a miss where no fault of the row is looked for first is no catch, since the clean run did not look there} -constraints ngspice -body {
+    set tree [command_tree outside {weak_command tt nothing_command tt hot_command tt unprinted_command tt}]
+    plant $tree hot
+    fault_command $tree swing
+} -result {1 {swing: fault hot_command is planted in this tree; its corners tt come first
+swing at tt: swing_min_mv = 245.23, at least 200
+swing at ss_hot: swing_min_mv = 0.12, at least 200
+errvo: swing misses at ss_hot, where no fault of the row is looked for first, so the clean tree's run does not hold it there; name ss_hot for fault hot_command in corners.toml}}
+
+test fault-command-10 {a patch planted with fuzz is found, and a stale patch on a tree with none planted fails} -body {
+    set tree [command_tree fuzz]
+    set cell [file join $tree build extract osc2g4.spice]
+    set in [open $cell r]
+    set lines [split [read $in] \n]
+    close $in
+    set weak [lreplace $lines 9 9 [string map {-0.7m* -0.3m*} [lindex $lines 9]]]
+    write_text [file join $tree weak.spice] [join $weak \n]
+    catch {exec diff -u --label a/build/extract/osc2g4.spice --label b/build/extract/osc2g4.spice $cell [file join $tree weak.spice]} diff
+    write_text [file join $tree tests faults context.patch] "deliberate test bug: the weak cell with three lines of context\n$diff\n"
+    set faults {context_command {row swing patch tests/faults/context.patch}}
+    # a context line changed, as a later edit of the tree would, so that the patch applies with fuzz
+    write_text $cell [join [lreplace $lines 7 7 "C2 out vss 0.46p"] \n]
+    set clean [catch {errvo::fault::planted $tree $faults} message]
+    lappend clean $message
+    exec patch -p1 --batch --forward --silent -d $tree -i [file join $tree tests faults context.patch]
+    set found [errvo::fault::planted $tree $faults]
+    write_text $cell [join [lreplace $lines 9 9 "B1 out outb I = 0"] \n]
+    list $clean $found [catch {errvo::fault::planted $tree $faults} message] $message
+} -result {{0 {}} context_command 1 {the patch of fault context_command is neither applied to the tree nor applies to it}}
+
+test fault-command-11 {a fault command written another way than tclsh bin/errvo fault ROW fails} -body {
+    set tree [command_tree spelt]
+    set file [file join $tree signoff osc2g4.toml]
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    write_text $file [string map {{fault swing"} {fault swing --dir build/x"}} $text]
+    fault_command $tree swing
+} -result {1 {errvo: a fault of osc2g4.toml runs 'tclsh bin/errvo fault swing --dir build/x', where errvo fault reads only 'tclsh bin/errvo fault ROW'}}
+
 test fault-command-4 {a fault of the row with no corners named fails with a message and no catch} -body {
-    set tree [command_tree unnamed {nothing_command tt unprinted_command tt}]
+    set tree [command_tree unnamed {nothing_command tt hot_command tt unprinted_command tt}]
     plant $tree weak
     fault_command $tree swing
 } -result {1 {errvo: fault weak_command names no corners in corners.toml}}
@@ -330,14 +391,14 @@ test fault-command-5 {a bench that prints no figure of the row fails with a mess
 
 test fault-command-6 {a faults file that names an unknown fault, a corner off the row, or no file at all fails} -body {
     set results {}
-    foreach {name corners} {unknown {nosuch_command tt} offrow {weak_command ff_cold nothing_command tt unprinted_command tt}} {
+    foreach {name corners} {unknown {nosuch_command tt} offrow {weak_command ss_cold nothing_command tt hot_command tt unprinted_command tt}} {
         set tree [command_tree $name $corners]
         lappend results [fault_command $tree swing]
     }
     set tree [command_tree nofile]
     file delete [file join $tree tests faults corners.toml]
     lappend results [string map [list $tree TREE] [fault_command $tree swing]]
-} -result {{1 {errvo: corners.toml names the fault nosuch_command, which runs no errvo fault command in the signoff configuration}} {1 {errvo: fault weak_command names the corner ff_cold, which is not one of row swing's}} {1 {errvo: configuration file TREE/tests/faults/corners.toml is missing}}}
+} -result {{1 {errvo: corners.toml names the fault nosuch_command, which runs no errvo fault command in the signoff configuration}} {1 {errvo: fault weak_command names the corner ss_cold, which is not one of row swing's}} {1 {errvo: configuration file TREE/tests/faults/corners.toml is missing}}}
 
 file delete -force $scratch
 cleanupTests

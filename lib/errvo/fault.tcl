@@ -20,10 +20,12 @@ namespace eval errvo::fault {
     variable usage "usage: errvo fault ROW \[--netlist FILE\] \[--faults FILE\] \[--dir FOLDER\]"
 }
 
-# errvo fault ROW: the row's bench on the tree's extracted netlist at every corner of the
-# row, until the row misses, first at the corners that the faults file names for the
-# fault whose patch is applied to the tree. Gives 1 where the row misses and 0 where it
-# holds at every corner; a bench that fails or prints no figure is an error.
+# errvo fault ROW: the row's bench on the tree's extracted netlist, corner by corner
+# until the row misses. On a tree with a fault of the row planted it runs that fault's
+# corners from the faults file, then the row's others. On a tree with none it runs the
+# corners named for the row's faults, which is where a patched tree misses first; make
+# extracted holds the row at every corner. Gives 1 where the row misses and 0 where it
+# holds; a bench that fails or prints no figure is an error.
 proc errvo::fault::main {root arguments} {
     variable settings
     variable usage
@@ -63,14 +65,19 @@ proc errvo::fault::main {root arguments} {
     set faults [faults [file join $root [dict get $settings configuration]]]
     set named [corners ${--faults} $faults $row $own]
     set planted [planted $root [dict filter $faults script {name fault} {expr {[dict get $fault row] eq $row}}]]
+    set union {}
+    dict for {name corners} $named {
+        lappend union {*}[lmap corner $corners {expr {$corner in $union ? [continue] : $corner}}]
+    }
     if {$planted eq ""} {
-        puts "$row: no fault of the row is planted in this tree"
-        set first {}
+        set order $union
+        puts "$row: no fault of the row is planted in this tree, so the row is held where its faults are looked for:\
+            [join $order {, }]"
     } else {
         set first [dict get $named $planted]
         puts "$row: fault $planted is planted in this tree; its corners [join $first {, }] come first"
+        set order [concat $first [lmap corner $own {expr {$corner in $first ? [continue] : $corner}}]]
     }
-    set order [concat $first [lmap corner $own {expr {$corner in $first ? [continue] : $corner}}]]
     if {![file exists ${--netlist}]} {
         error "the extracted netlist ${--netlist} is missing"
     }
@@ -95,13 +102,20 @@ proc errvo::fault::main {root arguments} {
         }
         foreach value [dict get $printed $figure] {
             puts [format "%s at %s: %s = %s, %s" $row $corner $figure $value [errvo::rows::limit $bounds]]
-            if {[errvo::rows::margin $bounds $value] < 0} {
-                puts "$row: [dict get $settings says] at $corner"
-                return 1
+            if {[errvo::rows::margin $bounds $value] >= 0} {
+                continue
             }
+            # A miss where the clean tree's run did not look is no catch, since that run
+            # cannot show that the row holds there without the fault.
+            if {$corner ni $union} {
+                error "$row misses at $corner, where no fault of the row is looked for first, so the clean tree's\
+                    run does not hold it there; name $corner for fault $planted in [file tail ${--faults}]"
+            }
+            puts "$row: [dict get $settings says] at $corner"
+            return 1
         }
     }
-    puts "$row holds at every corner: [join $order {, }]"
+    puts "$row holds at [join $order {, }]"
     return 0
 }
 
@@ -111,12 +125,16 @@ proc errvo::fault::faults {file} {
     set configuration [errvo::config::load $file]
     set result {}
     foreach entry [expr {[dict exists $configuration fault] ? [dict get $configuration fault] : {}}] {
-        if {![dict exists $entry command] || ![regexp {^tclsh bin/errvo fault (\S+)$} [dict get $entry command] -> row]} {
+        if {![dict exists $entry command] || ![string match {*errvo fault*} [dict get $entry command]]} {
             continue
+        }
+        set command [dict get $entry command]
+        if {![regexp {^tclsh bin/errvo fault (\w+)$} $command -> row]} {
+            error "a fault of [file tail $file] runs '$command', where errvo fault reads only 'tclsh bin/errvo fault ROW'"
         }
         foreach key {name patch} {
             if {![dict exists $entry $key]} {
-                error "a fault of [file tail $file] with the command '[dict get $entry command]' gives no $key"
+                error "a fault of [file tail $file] with the command '$command' gives no $key"
             }
         }
         dict set result [dict get $entry name] [dict create row $row patch [dict get $entry patch]]
@@ -161,22 +179,31 @@ proc errvo::fault::corners {file faults row own} {
     return $named
 }
 
-# The one fault whose patch is applied to the tree at root, or none. Only the order of
-# the corners follows from it, so a tree in which no patch is found runs them all.
+# The one fault whose patch is applied to the tree at root, or none. Where none is, each
+# patch must apply, so that a tree is never taken for a clean one because a patch has
+# gone stale. Another fault's patch may clash with the planted one, so it is not tried.
 proc errvo::fault::planted {root faults} {
     set found {}
+    set stale {}
     dict for {name fault} $faults {
         set patch [file join $root [dict get $fault patch]]
         if {![file exists $patch]} {
             error "the patch [dict get $fault patch] of fault $name is missing"
         }
-        # --force takes the patch as it is written, never as reversed
-        if {![catch {exec patch -p1 -R --dry-run --force --fuzz=0 --silent -d $root -i $patch}]} {
+        # --force takes the patch as it is written, never as reversed; the fuzz is
+        # patch's own, as signoff applies it
+        set dry [list patch -p1 --dry-run --force --silent -d $root -i $patch]
+        if {![catch {exec {*}$dry -R}]} {
             lappend found $name
+        } elseif {[catch {exec {*}$dry}]} {
+            lappend stale $name
         }
     }
     if {[llength $found] > 1} {
         error "the patches of faults [join $found { and }] are all applied to the tree"
+    }
+    if {![llength $found] && [llength $stale]} {
+        error "the patch of fault [lindex $stale 0] is neither applied to the tree nor applies to it"
     }
     return [lindex $found 0]
 }

@@ -110,21 +110,29 @@ proc errvo::rows::verdict {report} {
     return $status
 }
 
+# The lines of a file that hold something, each with its number.
+proc errvo::rows::Lines {file} {
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] ne ""} {
+            lappend result $number $line
+        }
+    }
+    return $result
+}
+
 # The pending list as a list of {key reason}, where key may hold signoff's wildcards.
 proc errvo::rows::pending {file} {
     if {![file readable $file]} {
         error "the pending list $file is missing"
     }
-    set in [open $file r]
-    set lines [split [read $in] \n]
-    close $in
     set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [Lines $file] {
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             error "[file tail $file] line $number: '$line' is no key followed by its reason"
         }
@@ -139,16 +147,8 @@ proc errvo::rows::figures {file} {
     if {![file exists $file]} {
         return {}
     }
-    set in [open $file r]
-    set lines [split [read $in] \n]
-    close $in
     set result {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
+    foreach {number line} [Lines $file] {
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]
                 || ![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "[file tail $file] line $number: '$line' is no figure of the form name = number"

@@ -9,7 +9,7 @@ This release holds osc2g4 as a common-source stage, with its schematic, layout,
 extracted netlist, tune, openloop and startup benches, the nine-step sweep that sized it
 and its tests. On the extracted netlist it meets the current, coverage, gain margin,
 swing, startup and leeson rows at all seven corners, by the benches that `make
-extracted` runs.
+extracted` runs and `errvo rows` holds in CI.
 signoff/pending lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
@@ -39,7 +39,7 @@ and their covering runs.
 | xschem | schematics and their netlists |
 | KLayout with the kit's SG13_dev PCells | layout |
 | klayout-pex 0.6.12 on Python 3.12 | the project's extracted netlist, 2.5D capacitance engine |
-| tclsh 8.6 with tcllib and tcltest | the tool and its tests |
+| tclsh 8.6 with tcllib (json) and tcltest | the tool and its tests |
 | gnuplot | the sweep's plots |
 | signoff | DRC, LVS, extraction and the specification's rows |
 
@@ -69,7 +69,9 @@ and PNG plots to build/report/, and never writes over layout/osc2g4.sizes, which
 layout and the schematic read.
 
 `make test` runs the tcltest suite (`tclsh tests/all.tcl`) and then
-`signoff run signoff/osc2g4.toml`.
+`signoff run signoff/osc2g4.toml`. The suite runs its test files side by side, each in a
+process and temporary folder of its own, as many at once as ERRVO_TEST_JOBS says (by
+default the machine's cores).
 
 The design notes, Timing, give how long each of these takes.
 
@@ -89,12 +91,31 @@ check of the loop at the typical corner (the loop opened at M1's gate, a kick, t
 resonator alone, its linear model and the spiral), and `make review` the tuning curves,
 the review cases and the spiral, finger and wiring runs of the design notes.
 
-`make extracted` runs the tune, openloop and startup benches on the extracted netlist
-at the seven corners and prints their row figures. The per-code figures that it does not print
-are in build/extracted/BENCH.CORNER.txt, and each run's deck and log in
-build/extracted/BENCH/CORNER/. `tclsh bin/errvo bench NAME --corner CORNER
---netlist FILE --dir FOLDER` runs one bench that way on any cell netlist, and
-`--corners FILE` takes the corner from another file of corners than the limits file.
+`make extracted` is the stand-in for signoff's spec group. It runs the tune, openloop
+and startup benches on the extracted netlist at the seven corners, keeps each bench's
+figures in build/extracted/BENCH.CORNER.txt and each run's deck and log in
+build/extracted/BENCH/CORNER/, and ends with `tclsh bin/errvo rows build/extracted`.
+That prints one line a row of the limits file, with its limit, worst corner, worst
+figure, margin and state, and exits non-zero where a held row misses at a corner or
+lacks its figure, or where a row that signoff/pending lists as not built or unmet now
+meets at every corner. A row listed as not built or unmet that still misses, and a
+stretch row that misses, are printed and fail nothing. Where signoff's last report,
+build/signoff/osc2g4/report.json, shows that pex passed, the benches do not run and
+`errvo rows` says so.
+
+`tclsh bin/errvo bench NAME --corner CORNER --netlist FILE --dir FOLDER` runs one bench
+that way on any cell netlist, and `--corners FILE` takes the corner from another file of
+corners than the limits file. `errvo bench openloop --gain-only` runs the sweeps alone
+and prints the gain figures without the Leeson inputs.
+
+`tclsh bin/errvo fault ROW` is the command of the faults that signoff plants for a spec
+row (see Sign-off). It runs the row's bench on the tree's own extracted netlist, corner by
+corner, and stops where the row misses, with exit 1. On a tree where a fault of the row
+is planted, which it finds by a reverse dry run of each patch, it runs that fault's
+corners from tests/faults/corners.toml first and then the row's others. On a tree with
+none planted it runs the corners named for the row's faults, and exits 0 where the row
+holds there. A miss at a corner that no fault of the row names is an error, not a catch,
+because the clean tree's run has not held the row there.
 
 `make crossings` runs the tune bench on the extracted netlist at the corners of
 signoff/crossings.toml, which pair the transistors and passives the other way from
@@ -117,7 +138,12 @@ build/signoff/osc2g4/, report.json and spec/ among them.
 
 signoff's pex check refuses the project's extracted netlist, so signoff measures no
 row of the specification yet. That stands in signoff/pending as a 'tool:' row, and CI
-runs `make extracted` in its place.
+runs `make extracted` in its place, whose `errvo rows` holds every row that the benches
+measure. The spec faults cannot turn a row that gets no value, so each has a second
+[[fault]] entry with the same patch and build and `errvo fault ROW` as its command.
+signoff runs that command on a clean copy, where it must pass, and on the patched copy,
+where it must fail and print that the row misses. The entries with `fails = "spec:ROW"`
+stay in signoff/pending for the day pex passes.
 
 ## Layout of the repository
 
@@ -129,5 +155,5 @@ runs `make extracted` in its place.
 | spice/ | the spiral model, hand-check and review decks |
 | layout/ | osc2g4.py (the floorplan), sg13g2.py (helpers any cell can use), the size file osc2g4.sizes that the schematic reads too, and extract.py |
 | signoff/ | configuration, locked limits, the crossings' corners and the pending list |
-| tests/ | tcltest suites, cases/ (the project's inputs) and faults/ (planted faults) |
+| tests/ | tcltest suites, cases/ (the project's inputs) and faults/ (planted faults, and corners.toml, the corners at which each command fault is looked for first) |
 | doc/ | design notes and the review table |
