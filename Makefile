@@ -13,7 +13,7 @@ KPEX_VERSION = 0.6.12
 VENV = build/venv
 KPEX = $(VENV)/kpex-$(KPEX_VERSION)
 
-.PHONY: all size sweep build test tune extracted crossings handcheck review clean
+.PHONY: all size sweep build test tune extracted figures crossings handcheck review clean
 
 # the main job: the sweep at tt on the schematic, the chosen sizes and a short report
 all: size
@@ -48,21 +48,25 @@ test: build
 # get no value there. The stand-in runs the same benches on that netlist at every corner,
 # and errvo rows then holds each row to their figures. Where signoff's last report shows
 # that pex passed, the benches are not run and errvo rows says why. An error of the first
-# errvo rows only leaves the benches out, because the second one stops on it.
+# errvo rows only leaves the benches out, because the second one stops on it. Each bench
+# and corner is a target of its own, so that make -j runs them side by side.
 CORNERS = tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+BENCHES = tune openloop startup
+FIGURES = $(foreach corner,$(CORNERS),$(foreach bench,$(BENCHES),build/extracted/$(bench).$(corner).txt))
 extracted: build
 	rm -rf build/extracted
 	mkdir -p build/extracted
-	if tclsh bin/errvo rows --stand-in; then \
-	  for corner in $(CORNERS); do \
-	    for bench in tune openloop startup; do \
-	      tclsh bin/errvo bench $$bench --corner $$corner --netlist $(EXTRACTED) --dir build/extracted/$$bench/$$corner \
-	        > build/extracted/$$bench.$$corner.txt 2> build/extracted/$$bench.$$corner.err || { cat build/extracted/$$bench.$$corner.err >&2; exit 1; } ; \
-	      echo "$$corner $$bench:" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc|t90_max_us) ' build/extracted/$$bench.$$corner.txt) ; \
-	    done ; \
-	  done ; \
-	fi
+	if tclsh bin/errvo rows --stand-in; then $(MAKE) --no-print-directory --output-sync=target figures; fi
 	tclsh bin/errvo rows build/extracted
+
+figures: $(FIGURES)
+
+build/extracted/%.txt:
+	@tclsh bin/errvo bench $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) --netlist $(EXTRACTED) \
+	    --dir build/extracted/$(basename $*)/$(patsubst .%,%,$(suffix $*)) > $@.part 2> build/extracted/$*.err \
+	    || { cat build/extracted/$*.err >&2; exit 1; }
+	@mv $@.part $@
+	@echo "$(patsubst .%,%,$(suffix $*)) $(basename $*):" $$(grep -E '^(cover_margin_mhz|swing_min_mv|swing_outb_min_mv|idd_max_ua|gm_min_db|leeson_max_dbc|t90_max_us) ' $@)
 
 # the tune bench on the extracted netlist at the corners that cross the specification's
 # pairing of transistors and passives, run once outside CI

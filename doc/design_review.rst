@@ -444,10 +444,18 @@ Review of the stand-in change
 
 A reviewer with no part in the change read the requirements of the stand-in issue, the
 plan's sections 4, 9 and 10 with round 3, signoff's help and the code, and worked cases
-by reading. It ran nothing. It found three serious faults and three minor ones, and
-eight cases held, among them a bench that crashes at a fault's first corner, a catch
-printed with exit zero, a pending key that matches two rows, and a bias that settles
-with 200 ns.
+by reading. It ran nothing. It found three serious faults and three minor ones
+(S4.1 to S4.6), and eight cases held, among them a bench that crashes at a fault's first
+corner, a catch printed with exit zero, a pending key that matches two rows, and a bias
+that settles with 200 ns.
+
+The first clean-clone CI run of the change took 2073 s on two cores, 849 s of it in
+signoff's faults group, most of that in the clean copies' runs at every corner. The
+clean copy's run was then cut to the corners named for the row's faults, and a second
+reviewer, given the same requirements and plan and that change, worked its cases. It
+ran patch and tclsh alone, found one serious fault and two minor ones (S4.7 to S4.9),
+and six cases held, among them a patched copy caught at a corner after its own, a new
+fault without corners and two faults of one row with the same patch.
 
 .. list-table::
    :header-rows: 1
@@ -514,3 +522,29 @@ with 200 ns.
      - ``errvo rows`` names the command entries and their fault rows among what that
        landing removes.
      - tests/rows.test, rows-4.1.
+   * - S4.7
+     - A patched copy that the command did not recognise as patched ran only the
+       named corners.
+     - signoff applies a patch with patch's own fuzz, and the command looked for it with
+       none. With a context line of quarter_width.patch changed, the patch applied with
+       fuzz 2, the reverse dry run at fuzz 0 failed, and the copy was taken for a clean
+       one.
+     - serious
+     - The reverse dry run uses patch's own fuzz, and where no fault of the row is
+       planted every patch of the row must apply, or the command fails.
+     - tests/fault.test, fault-command-10.
+   * - S4.8
+     - A command written another way was not read as a fault of its row.
+     - ``tclsh bin/errvo fault coverage --dir build/fault/x`` named no corners and gave
+       no message.
+     - minor
+     - Every command that names errvo fault must read ``tclsh bin/errvo fault ROW``.
+     - tests/fault.test, fault-command-11.
+   * - S4.9
+     - The clean run no longer held the corners where an escaping fault is caught.
+     - With the row missed at tt_hot on the clean tree and half_bank_cap holding at tt,
+       the patched copy would be caught at tt_hot by a miss that is the clean tree's.
+     - minor
+     - A miss at a corner that no fault of the row names is an error, not a catch, and
+       asks for that corner to be named.
+     - tests/fault.test, fault-command-9.

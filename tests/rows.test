@@ -218,6 +218,12 @@ test rows-4.3 {a report that cannot be read, or that gives no pex status, fails}
         [catch {errvo::rows::verdict [file join $scratch nopex.json]} message] [string map [list $scratch SCRATCH] $message]
 } -result {1 1 1 {the signoff report SCRATCH/nopex.json gives no status of the pex check}}
 
+test rows-4.4 {a report of a run that left pex out makes the stand-in run} -body {
+    write [file join $scratch partial.json] {{"verdict": "PARTIAL", "not_run": ["lock", "pex", "spec"], "checks": {"faults": {"status": "open"}}}}
+    list [errvo::rows::verdict [file join $scratch partial.json]] \
+        [errvo::rows::main $root [list --stand-in --report [file join $scratch partial.json]]]
+} -output "the stand-in holds the rows: signoff's pex is 'not run' in [file join $scratch partial.json]\n" -result {{not run} 0}
+
 proc Exit {caught options} {
     set code [expr {$caught ? [dict get $options -errorcode] : ""}]
     if {[lindex $code 0] eq "CHILDSTATUS"} {

@@ -90,7 +90,8 @@ proc errvo::rows::Why {pex report} {
     }
 }
 
-# The status of signoff's pex check in a report.json, or none where there is no report.
+# The status of signoff's pex check in a report.json, "not run" where the run left it
+# out, or none where there is no report.
 proc errvo::rows::verdict {report} {
     if {![file exists $report]} {
         return none
@@ -102,6 +103,10 @@ proc errvo::rows::verdict {report} {
         error "the signoff report $report cannot be read: $parsed"
     }
     if {[catch {dict get $parsed checks pex status} status]} {
+        # a run with --only lists the checks that it left out
+        if {![catch {dict get $parsed not_run} left] && "pex" in $left} {
+            return "not run"
+        }
         error "the signoff report $report gives no status of the pex check"
     }
     if {$status eq ""} {
