@@ -221,8 +221,8 @@ test fault-half_bank_cap-2 {bank unit 1's capacitor falls to 50.3 % of its value
 } -result {1 1 0.503 1}
 
 # The faults' command: a tree of its own with the ideal cell as its extracted netlist,
-# three corners, a swing row and a row whose figure no bench prints, and three faults of
-# the swing row. weak.patch cuts the cell's negative conductance from 0.7 to 0.3 mS, under
+# three corners, a swing row, a row whose figure no bench prints and a row with no
+# fault, and three faults of the swing row. weak.patch cuts the cell's negative conductance from 0.7 to 0.3 mS, under
 # the least loss across the coil, 0.40 mS, so that the cell does not oscillate. hot.patch
 # does so at 85 C alone, and nothing.patch changes a comment.
 proc command_tree {name {corners {}}} {
@@ -239,7 +239,8 @@ proc command_tree {name {corners {}}} {
         append limits "\n\n\[\[corner\]\]\nname = \"$corner\"\nprocess = \"$process\"\nvdd = 1.2\ntemp = $temp"
     }
     append limits "\n\n\[\[spec\]\]\nname = \"swing\"\nfigure = \"tune.swing_min_mv\"\nmin = 200"
-    append limits "\n\n\[\[spec\]\]\nname = \"unprinted\"\nfigure = \"tune.unprinted_mv\"\nmin = 0\n"
+    append limits "\n\n\[\[spec\]\]\nname = \"unprinted\"\nfigure = \"tune.unprinted_mv\"\nmin = 0"
+    append limits "\n\n\[\[spec\]\]\nname = \"current\"\nfigure = \"tune.idd_max_ua\"\nmax = 400\n"
     write_text [file join $tree signoff osc2g4.limits.toml] $limits
     set configuration "include = \"signoff/osc2g4.limits.toml\"\n\n\[spice\]\ninclude = \[\"spice/spiral.lib\"\]\n"
     foreach {fault patch row} {weak_command weak swing nothing_command nothing swing hot_command hot swing unprinted_command nothing unprinted} {
@@ -377,6 +378,16 @@ test fault-command-11 {a fault command written another way than tclsh bin/errvo 
     fault_command $tree swing
 } -result {1 {errvo: a fault of osc2g4.toml runs 'tclsh bin/errvo fault swing --dir build/x', where errvo fault reads only 'tclsh bin/errvo fault ROW'}}
 
+test fault-command-12 {a limits file that names the kit nokit is refused} -body {
+    set tree [command_tree nokit]
+    set file [file join $tree signoff osc2g4.limits.toml]
+    set in [open $file r]
+    set text [read $in]
+    close $in
+    write_text $file [string map {ihp-sg13g2 nokit} $text]
+    fault_command $tree swing
+} -result {1 {errvo: errvo works with the ihp-sg13g2 kit only, not with 'nokit'}}
+
 test fault-command-4 {a fault of the row with no corners named fails with a message and no catch} -body {
     set tree [command_tree unnamed {nothing_command tt hot_command tt unprinted_command tt}]
     plant $tree weak
@@ -389,7 +400,7 @@ test fault-command-5 {a bench that prints no figure of the row fails with a mess
     list $code [lindex [split $output \n] end]
 } -result {1 {errvo: the tune bench printed no unprinted_mv at tt}}
 
-test fault-command-6 {a faults file that names an unknown fault, a corner off the row, or no file at all fails} -body {
+test fault-command-6 {a faults file that names an unknown fault or a corner off the row, a garbled one, or none at all fails} -body {
     set results {}
     foreach {name corners} {unknown {nosuch_command tt} offrow {weak_command ss_cold nothing_command tt hot_command tt unprinted_command tt}} {
         set tree [command_tree $name $corners]
@@ -398,7 +409,14 @@ test fault-command-6 {a faults file that names an unknown fault, a corner off th
     set tree [command_tree nofile]
     file delete [file join $tree tests faults corners.toml]
     lappend results [string map [list $tree TREE] [fault_command $tree swing]]
-} -result {{1 {errvo: corners.toml names the fault nosuch_command, which runs no errvo fault command in the signoff configuration}} {1 {errvo: fault weak_command names the corner ss_cold, which is not one of row swing's}} {1 {errvo: configuration file TREE/tests/faults/corners.toml is missing}}}
+    set tree [command_tree nofault]
+    lappend results [fault_command $tree current]
+    set tree [command_tree garbled]
+    set out [open [file join $tree tests faults corners.toml] a]
+    puts $out "corners ss_hot"
+    close $out
+    lappend results [fault_command $tree swing]
+} -result {{1 {errvo: corners.toml names the fault nosuch_command, which runs no errvo fault command in the signoff configuration}} {1 {errvo: fault weak_command names the corner ss_cold, which is not one of row swing's}} {1 {errvo: configuration file TREE/tests/faults/corners.toml is missing}} {1 {errvo: no fault of the signoff configuration runs errvo fault for row current}} {1 {errvo: corners.toml line 17: 'corners ss_hot' is no line of the configuration that errvo reads}}}
 
 file delete -force $scratch
 cleanupTests

@@ -64,6 +64,9 @@ proc errvo::fault::main {root arguments} {
     # the named corners of the fault that is planted, if one is
     set faults [faults [file join $root [dict get $settings configuration]]]
     set named [corners ${--faults} $faults $row $own]
+    if {![dict size $named]} {
+        error "no fault of the signoff configuration runs errvo fault for row $row"
+    }
     set planted [planted $root [dict filter $faults script {name fault} {expr {[dict get $fault row] eq $row}}]]
     set union {}
     dict for {name corners} $named {

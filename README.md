@@ -95,6 +95,8 @@ the review cases and the spiral, finger and wiring runs of the design notes.
 and startup benches on the extracted netlist at the seven corners, keeps each bench's
 figures in build/extracted/BENCH.CORNER.txt and each run's deck and log in
 build/extracted/BENCH/CORNER/, and ends with `tclsh bin/errvo rows build/extracted`.
+Each bench and corner is a target of its own, so `make -j N extracted` runs N of them
+at once.
 That prints one line a row of the limits file, with its limit, worst corner, worst
 figure, margin and state, and exits non-zero where a held row misses at a corner or
 lacks its figure, or where a row that signoff/pending lists as not built or unmet now
