@@ -212,13 +212,13 @@ keeps the spirals that the PCell draws as asked within an outer diameter of 340 
 which keeps the marker inside 400 um. The best Rp across for each bound on L:
 
 ===============  ======================  ===========  ==========
-L at most       spiral (turns, w, d)    L            Rp across
+L at most        spiral (turns, w, d)    L            Rp across
 ===============  ======================  ===========  ==========
-14 nH           5, 8 um, 240 um         13.72 nH     1.82 kOhm
-15 nH           6, 10 um, 180 um        14.15 nH     1.95 kOhm
-16 nH           6, 8 um, 200 um         15.96 nH     2.06 kOhm
-17 nH           6, 8 um, 210 um         16.98 nH     2.15 kOhm
-18 nH           7, 10 um, 160 um        17.54 nH     2.21 kOhm
+14 nH            5, 8 um, 240 um         13.72 nH     1.82 kOhm
+15 nH            6, 10 um, 180 um        14.15 nH     1.95 kOhm
+16 nH            6, 8 um, 200 um         15.96 nH     2.06 kOhm
+17 nH            6, 8 um, 210 um         16.98 nH     2.15 kOhm
+18 nH            7, 10 um, 160 um        17.54 nH     2.21 kOhm
 ===============  ======================  ===========  ==========
 
 Rp across, which the loop gain and the swing follow, grows with L while the tank's
@@ -343,7 +343,7 @@ the gate and port 2 ends outb, each through a 1 uF bench DC block. At each code 
 tune end it runs an .op, a wide .sp sweep (0.5 to 10 GHz, 1901 points) and a fine one
 (10 % either side of f0, 401 points). It reads the Randall/Hock gain G, its phase zero
 and slope, and S21, the mismatch error, K and B1 at the reference impedance, the
-magnitude of M1's gate impedance at f0. Only phase crossings where |G| exceeds 0 dB
+magnitude of M1's gate impedance at f0. Only phase crossings where the magnitude of G exceeds 0 dB
 count, because the Pierce's wide sweep rises through zero phase again at 4 to 7 GHz
 far below 0 dB. Where the loop has a carrier, the bench also runs a ``.noise`` at f0
 on the opened bench and a closed-loop transient with a low-frequency ``.noise`` for
@@ -470,8 +470,9 @@ which holds out's sample of 0 V before the step, reads 86 mV, and the ring dies 
 until 130 ns, and t90 is 158 ns.
 
 The figures below come from ``make extracted`` in the clean-clone CI run of commit
-590e7cd (see Timing), which runs the startup bench on the extracted netlist at each
-corner outside signoff.
+590e7cd, which ran the startup bench to 3 us on the extracted netlist at each corner
+outside signoff. The early stop of the CI run of Timing read the same t90_max_us at
+every corner.
 t90_max_us is the greater of each row's two t90, from 0.118 us at ff_cold to 0.222 us
 at ss_hot, so every corner meets the startup row by more than a factor of nine.
 
@@ -790,11 +791,11 @@ The Leeson estimate then read -88.3 to -91.2 dBc/Hz over the corners, with fc ne
 attempt 6 and change the reference and the current source, at tt, ff_hot and ss_hot.
 MP's and MR's W/L stay at 120 and 3, the 40 to 1 mirror.
 
-=============================  ==============  ==================  ===========  ===========  ==========
-sizes changed                  leeson_max_dbc  idd_max_ua          gm_min_db    swing_min    cover
-                               tt, ff_hot,     tt, ff_hot,         tt, ff_hot,  ss_hot, mV   ss_hot, MHz
-                               ss_hot          ss_hot              ss_hot
-=============================  ==============  ==================  ===========  ===========  ==========
+=============================  ===============  =================  ===========  ===========  ==========
+sizes changed                  leeson_max_dbc   idd_max_ua         gm_min_db    swing_min    cover
+                               tt, ff_hot,      tt, ff_hot,        tt, ff_hot,  ss_hot, mV   ss_hot, MHz
+                               ss_hot           ss_hot             ss_hot
+=============================  ===============  =================  ===========  ===========  ==========
 7: MR 12 by 4 um               -95.78, -93.73,  331.9, 395.6,      4.78, 4.24,  232.7        24.7
                                -95.82           290.3              3.68
 8: MR 24 by 8 um               -96.15, -94.10,  359.9, 424.8,      5.05, 4.48,  254.5        24.5
@@ -805,7 +806,7 @@ sizes changed                  leeson_max_dbc  idd_max_ua          gm_min_db    
                                -96.56           292.4              3.87
 11: as 10, C1 9.3, C2 5.2      -95.85, -93.94,  335.5, 393.7,      4.90, 4.34,  227.4        24.7
                                -95.89           292.2              3.77
-=============================  ==============  ==================  ===========  ===========  ==========
+=============================  ===============  =================  ===========  ===========  ==========
 
 The larger diode took fc from about 10 MHz to 2.0 MHz at tt, and the estimate by
 5.7 dB. In the kit's model a longer diode at the same W/L draws more current, so
@@ -1005,7 +1006,8 @@ corner (see Benches at the seven corners).
 
 The run of these 36 points took 291 s on two cores, as ``taskset -c 0,1 make sweep``
 with ERRVO_JOBS=2 while other runs used the machine's other six cores, and the same
-sweep took 220 s as ``make size`` in the CI run of Timing. Each point takes two to four
+sweep took 220 s as ``make size`` in the clean-clone CI run of commit 590e7cd, whose
+CI still ran the whole grid. Each point takes two to four
 opened runs for its spiral, one at ss_hot, a ``.noise`` run at f0, a closed-loop
 transient with its low-frequency ``.noise``, a bias point and the resonator deck.
 
@@ -1079,9 +1081,10 @@ for that corner to be named. So is a bench that fails or prints no figure, and a
 that is neither applied nor applies. The gain margin row's command runs the openloop
 bench with ``--gain-only``, its sweeps without the Leeson inputs.
 
-In the ``signoff run`` of the faults group in the clean-clone CI run of commit d6cb3c7,
-whose clean runs still took every corner, the three clean runs held their rows at every
-corner, and each patched copy missed its row at the first corner that it ran.
+In the clean-clone CI runs of commits d6cb3c7 and 28be120 (see Timing), the three clean
+runs held their rows, in the first at every corner and in the second at the named ones,
+and in both each patched copy missed its row at the first corner that it ran, with the
+same figures.
 
 ==================================  =============  =======  ======================
 entry                               row            corner   figure
@@ -1108,50 +1111,54 @@ first cut's figures stay in the history of this file.
 Timing
 ------
 
-One whole CI run was timed on a fresh clone of commit 590e7cd, so that ``make build``
+One whole CI run was timed on a fresh clone of commit 17c028d, so that ``make build``
 made the venv and every netlist, layout and extraction anew, with a copy of the lock
-beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and
-ERRVO_JOBS=2, while the machine's other six cores ran other short jobs at times. .ci/run
-prints the time of each of its steps, and tcltest and signoff print their own parts.
-The whole run took 2854 s, within the 60 minutes that the Errvo architecture, section
-10, allows and over the 30 that it plans.
+beside it. It ran as ``taskset -c 0,1 bash .ci/run`` with CI=true and an empty HOME,
+so that ERRVO_JOBS and the test files side by side were 2, while no other simulation
+ran on those two cores. .ci/run prints the time of each of its steps, and tcltest and
+signoff print their own parts. The whole run took 1499 s, within the 1800 s that the
+stand-in issue sets and the 60 minutes that the Errvo architecture, section 10, allows.
+The tests alone took 365 s, over the 5 minutes that section 10 plans for them.
 
-==================================================  =========
-step                                                wall time
-==================================================  =========
-apt-get update and install                          4 s
-make build, with the venv's install                 92 s
-klayout-pex inside it                               32 s
-tclsh tests/all.tcl (400 tests)                     524 s
-signoff run (pex 10 s, spec 10 s, drc 23 s,         102 s
-lvs 17 s, faults 77 s)
-make size: the sweep of 36 points                   277 s
-make extracted: tune, openloop and startup at 7     1855 s
-corners
-==================================================  =========
+The steps column counts the transient steps that each part simulates, from the counts of
+its benches. The tests' own runs are not counted.
 
-The startup bench added about 1040 s to ``make extracted``, against 809 s for the tune
-and openloop benches in the run of commit 7a5570e. The start-up figures of that
-``make extracted`` run are those of the table in Start-up.
+========================================  ==========  =================================
+step                                      wall time   transient steps
+========================================  ==========  =================================
+apt-get update and install                3 s         none
+make build, with the venv's install       58 s        none
+tclsh tests/all.tcl (442 tests)           365 s       not counted
+signoff run, of which the faults group    300 s       1.19M, all in the faults group
+takes 285 s
+make size on the 3 by 3 grid              50 s        0.13M, 9 closed-loop runs
+make -j2 extracted                        723 s       4.23M: tune 1.66M, openloop
+                                                      1.66M, startup 0.91M
+========================================  ==========  =================================
 
-signoff runs no bench now, because its pex refuses the extracted netlist. The tests
-take longer than the 5 minutes that the Errvo architecture, section 10, plans, most
-of it in the benches that the openloop, noise and tune tests run.
+The faults group's clean runs take the coverage row at ff_hot and tt (0.47M steps), the
+gain margin row at ss_hot and the leeson row at tt (0.24M). Their patched runs take
+quarter_width_coverage at ff_hot and half_bank_cap at tt (0.24M each), and the gain
+margin and leeson faults only sweeps, since half_spiral_q leaves no carrier at tt. The
+ten copies' builds come on top, six of them with the layout and its extraction, where
+half_spiral_q's patch touches neither.
+
+The run of commit 28be120, one test fewer, took 1433 s the same way, with tcltest 330 s,
+the faults group 293 s and ``make -j2 extracted`` 689 s. The first clean-clone run of
+the stand-in issue, on commit d6cb3c7, took 2073 s on the same two cores. Its tcltest
+took 299 s, its signoff run 864 s, of which the faults group took 849 s with its clean
+runs at every corner, ``make size`` 50 s, and ``make extracted`` 800 s with one bench
+at a time. The run of commit 590e7cd before the stand-in issue took
+2854 s on two cores that the machine's other work shared at times, 1855 s of it in
+``make extracted`` with the startup bench's 3 us runs.
+
+Outside CI, ``make -j6 extracted`` with ERRVO_JOBS=1 took 248 s on six cores of this
+machine, 1297 s of one core in all, for the tree of commit 28be120. The whole sweep of
+``make size`` takes the time that The sweep gives.
 
 One tune run of an earlier clone (commit bded546), the tt run of code 0 at
 vtune 0 on the extracted netlist, is 14,819 steps. Run again alone on one core of the
 idle machine, it took 4.7 s, about 3,200 steps a second. A wide .sp sweep of the
-openloop bench (1901 points) took 0.30 s. The Leeson inputs took the openloop bench
-from 16 s to 91 s a corner on one core. It now runs 32 .sp, 32 .noise and 16
-closed-loop transients a corner, where the architecture's table of benches plans
-16 .noise.
-
-One start-up run of this change, code 7 at vtune 0 at ss_hot on the extracted netlist,
-took 300,023 steps in 86.5 s on one core, about 3,470 steps a second, while six other
-cores of the machine ran other simulations. The startup bench runs two of them a
-corner, besides its 32 .sp runs and two tune runs. Its whole run at tt with
-ERRVO_JOBS=2 on two cores took 144 s, and 275 s in the first version, which ran both
-tune ends of each code and so four start-up runs. The benches still to come must be counted against
-the CI run before they are added, and once signoff accepts the extracted netlist and
-runs the benches itself, ``make extracted`` leaves CI, which would otherwise run every
-bench twice.
+openloop bench (1901 points) took 0.30 s. The openloop bench runs 32 .sp, 32 .noise and
+16 closed-loop transients a corner, where the architecture's table of benches plans
+16 .noise, and the Leeson inputs take about nine tenths of its time.

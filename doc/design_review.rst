@@ -362,7 +362,7 @@ as that document reports them, and are not repeated in this repository. The colu
      - The crossing count rejects every wide sweep of the Pierce.
      - Every wide sweep had a rising crossing at 4 to 7 GHz at -46 to -66 dB.
      - high
-     - Only crossings where |G| exceeds 0 dB are counted.
+     - Only crossings where the magnitude of G exceeds 0 dB are counted.
      - tests/loop.test: loop-3.6 (a rising crossing below 0 dB is not counted),
        loop-3.7 (one above 0 dB still counts) and loop-3.8.
 
