@@ -54,9 +54,7 @@ proc errvo::fault::main {root arguments} {
     if {$spec eq ""} {
         error "the limits file has no row $row"
     }
-    if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench figure]} {
-        error "row $row has the figure '[dict get $spec figure]', not BENCH.NAME"
-    }
+    lassign [errvo::rows::bench $spec] bench figure
     set bounds [errvo::rows::bounds $spec]
     set all [lmap entry [dict get $limits corner] {dict get $entry name}]
     set own [expr {[dict exists $spec corners] ? [dict get $spec corners] : $all}]

@@ -4,7 +4,7 @@ package require errvo::config
 package provide errvo::rows 0.1
 
 namespace eval errvo::rows {
-    namespace export main figures pending verdict judge bounds margin limit table
+    namespace export main figures pending verdict judge bench bounds margin limit table
 
     variable settings {
         block osc2g4
@@ -186,9 +186,7 @@ proc errvo::rows::judge {limits listed folder block} {
             }
         }
         set name [dict get $spec name]
-        if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench figure]} {
-            error "row $name has the figure '[dict get $spec figure]', not BENCH.NAME"
-        }
+        lassign [bench $spec] bench figure
         set bounds [bounds $spec]
         set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
         set sampled [dict exists $spec samples]
@@ -283,6 +281,14 @@ proc errvo::rows::judge {limits listed folder block} {
         lappend rows $row
     }
     return $rows
+}
+
+# The bench and the figure's name of a row of the limits file, from BENCH.NAME.
+proc errvo::rows::bench {spec} {
+    if {![regexp {^(\w+)\.(\w+)$} [dict get $spec figure] -> bench figure]} {
+        error "row [dict get $spec name] has the figure '[dict get $spec figure]', not BENCH.NAME"
+    }
+    return [list $bench $figure]
 }
 
 # The bounds of a row of the limits file, a dict of min and max, at least one of them.
