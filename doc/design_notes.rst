@@ -64,8 +64,15 @@ electromagnetic behaviour of the drawn coil. The Q at 2.44 GHz that the model gi
 is an assumption built from the equations below, and every row is judged at that Q.
 It is never raised to make a row pass. The model leaves out current crowding between
 turns, turn-to-turn capacitance and eddy currents in the substrate. Each of them
-lowers Q or the self-resonance, so in those respects the model is optimistic. The
-substrate branch is the largest single uncertainty.
+lowers Q or the self-resonance, so in those respects the model is optimistic. Of the
+parts of Q that the model holds, the substrate branch is the largest uncertainty.
+
+The turn-to-turn capacitance also lies across the tank. Both leads of the symmetric
+winding reach its innermost ring, so neighbouring half-turns lie far apart along the
+path and the voltage between them is a large part of the terminal voltage. It
+therefore lowers every code's frequency and the gain margin. The coverage margin is
+about 1 % of the frequency (see Benches at the seven corners), which leaves little
+room for it, so the coverage row is met only for the model as it stands.
 
 Network
 ~~~~~~~
@@ -322,9 +329,9 @@ Current
 
 The supply current is MP's and the reference's. The reference current is
 (vdd - VSG_MR) / RR, so the bcs resistors and the fast transistors both raise it, and
-the fastest corner sets the ceiling. The tune bench's idd_max_ua on the extracted
-netlist runs from 283.7 uA at ss_cold to 395.6 uA at ff_hot (see Benches at the
-seven corners), 4.4 uA under the 400 uA row. Because M1's gate draws no current and
+the fastest corner sets the ceiling, and the current rises with vdd. On the extracted
+netlist the tune bench's idd_max_ua is highest at ff_hot, a few microamps under the
+400 uA row (see Benches at the seven corners). Because M1's gate draws no current and
 MP is a current source, the supply current in oscillation stays close to its DC
 value. The kick deck of ``make handcheck`` reads 330.8 uA over its last 10 ns against
 328.9 uA at DC, 0.6 % more.

@@ -548,3 +548,24 @@ fault without corners and two faults of one row with the same patch.
      - A miss at a corner that no fault of the row names is an error, not a catch, and
        asks for that corner to be named.
      - tests/fault.test, fault-command-9.
+
+Found in the documents
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4
+     - The README claimed the rows without the spiral model's gap or the supply.
+     - Turn-to-turn capacitance across the spiral, or vdd above 1.2 V, in one-off runs
+       outside the project.
+     - medium
+     - The README and design notes state both.
+     - No run.

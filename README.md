@@ -7,9 +7,10 @@ sign-off is the machine's `signoff` command.
 
 This release holds osc2g4 as a common-source stage, with its schematic, layout,
 extracted netlist, tune, openloop and startup benches, the nine-step sweep that sized it
-and its tests. On the extracted netlist it meets the current, coverage, gain margin,
-swing, startup and leeson rows at all seven corners, by the benches that `make
-extracted` runs and `errvo rows` holds in CI.
+and its tests. On the extracted netlist, with a spiral model that leaves out
+turn-to-turn capacitance (see the design notes, Quality factor is an assumption), it
+meets the current, coverage, gain margin, swing, startup and leeson rows at all seven
+corners, by the benches that `make extracted` runs and `errvo rows` holds in CI.
 signoff/pending lists every row and part that is still open. The passive mixer that the oscillator drives, mix2g4, has its locked
 limits file but no circuit yet.
 
@@ -25,7 +26,7 @@ and their covering runs.
 
 | pin | use |
 |---|---|
-| vdd, vss | 1.2 V supply |
+| vdd, vss | 1.2 V supply. The rows are specified and met at 1.2 V only, and the core current rises with vdd. |
 | b0, b1, b2 | bank code, 0 or 1.2 V, b2 the most significant bit |
 | vtune | varactor control, 0 to 1.2 V |
 | out | drain side of the resonator, to the mixer (50 fF) |
