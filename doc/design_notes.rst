@@ -329,9 +329,9 @@ Current
 
 The supply current is MP's and the reference's. The reference current is
 (vdd - VSG_MR) / RR, so the bcs resistors and the fast transistors both raise it, and
-the fastest corner sets the ceiling, and the current rises with vdd. On the extracted
-netlist the tune bench's idd_max_ua is highest at ff_hot, a few microamps under the
-400 uA row (see Benches at the seven corners). Because M1's gate draws no current and
+the fastest corner sets the ceiling. On the extracted netlist the tune bench's
+idd_max_ua is highest at ff_hot, a few microamps under the 400 uA row (see Benches at
+the seven corners). Because M1's gate draws no current and
 MP is a current source, the supply current in oscillation stays close to its DC
 value. The kick deck of ``make handcheck`` reads 330.8 uA over its last 10 ns against
 328.9 uA at DC, 0.6 % more.
